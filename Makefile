@@ -1,0 +1,53 @@
+# Coqlo build and verification
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+
+LEAVES := $(basename $(notdir $(wildcard xschem/src/*.net)))
+SCHEMATICS := $(LEAVES:%=xschem/%.sch)
+NETLISTS := $(LEAVES:%=cells/%.spice)
+
+CORNER ?= tt
+VDD ?= 1.8
+TEMP ?= 27
+VREF_ERR ?= 0
+SEEDS ?= 30
+
+.PHONY: all netlist sim trim mc test clean
+.PRECIOUS: xschem/%.sch
+-include mk/*.mk
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+xschem/%.sch: xschem/src/%.net xschem/mksch.py
+	$(PYTHON) xschem/mksch.py $<
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+cells/%.spice: xschem/%.sch
+	@mkdir -p cells $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/cells $*.sch
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+sim: netlist
+	signoff sim signoff/coqlo.toml osc idd --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
+
+clean:
+	rm -rf build cells spec
+
+mc: netlist
+	signoff sim signoff/coqlo.toml comp igen --samples $(SEEDS)
+
+# the CI: builds from source, runs the unit tests and the whole sign-off
+CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+
+test: netlist logic
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status

@@ -1,0 +1,41 @@
+Coqlo osc bench: whole macro at a forced code
+.include ../spice/coqlo_osc.spice
+.include fixtures.spice
+.param vref_err=0 code=32
+
+Vsupply vdd 0 {vdd}
+Vload vdd_load 0 {vdd}
+Ven en_src 0 pwl(0 0 1u 0 1.01u {vdd})
+Ren en_src en 1k
+Xref vref12 vref06 bench_ref err={vref_err}
+Xcode selc0 selc1 selc2 selc3 selc4 selc5 selc6 selc7 self0 self1 self2 self3 self4 self5 self6 self7 bench_code code={code}
+Xosc vdd 0 vref12 vref06 en selc0 selc1 selc2 selc3 selc4 selc5 selc6 selc7 self0 self1 self2 self3 self4 self5 self6 self7
++ clk_out coqlo_osc
+Xload vdd_load 0 clk_out clk_buf bench_load
+
+.control
+save v(vdd) v(clk_out) v(xosc.xcore.ramp) i(vsupply)
+tran 5n 110u 0 20n
+let half = v(vdd)[0] / 2
+
+* four whole periods after two to settle
+meas tran rise3 when v(clk_out)=$&half rise=3
+meas tran rise4 when v(clk_out)=$&half rise=4
+meas tran rise5 when v(clk_out)=$&half rise=5
+meas tran rise6 when v(clk_out)=$&half rise=6
+meas tran rise7 when v(clk_out)=$&half rise=7
+meas tran fall3 when v(clk_out)=$&half fall=3
+meas tran fall4 when v(clk_out)=$&half fall=4
+meas tran fall5 when v(clk_out)=$&half fall=5
+meas tran fall6 when v(clk_out)=$&half fall=6
+meas tran ramp_min min v(xosc.xcore.ramp) from=$&rise3 to=$&rise7
+meas tran ramp_max max v(xosc.xcore.ramp) from=$&rise3 to=$&rise7
+meas tran supply avg i(vsupply) from=$&rise3 to=$&rise7
+
+let freq_khz = 4 / (rise7 - rise3) / 1e3
+let duty_pct = 100 * (fall3 - rise3 + fall4 - rise4 + fall5 - rise5 + fall6 - rise6) / (rise7 - rise3)
+let ramp_min_mv = 1000 * ramp_min
+let idd_ua = -1e6 * supply
+print freq_khz duty_pct ramp_min_mv idd_ua
+.endc
+.end

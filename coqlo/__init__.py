@@ -1,0 +1,1 @@
+"""Python side of the Coqlo trimmed oscillator: measurements and bench commands."""

@@ -1,0 +1,49 @@
+# Design failures
+
+Each failure met while building Coqlo, with its cause and its fix. Runs are `signoff sim` runs on the schematic netlists unless said otherwise.
+
+## The divider followed the discharge pulses
+
+Seen: in the first whole-macro run at tt, CLK_OUT rose and fell with every discharge pulse, so the osc bench found no whole periods of the divided clock.
+
+Cause: not the flip-flop. A dump of every latch node showed both latches of coqlo_div2 flipping together in one 2.5 ns step while the clock was steady high, at the moment the comparator's output fell slowly through the shaper's threshold. With a 1 ns step limit the same deck kept its state, so the flip was Newton's iteration jumping to the other stable state of a held latch inside a long time step, which the default truncation-error tolerance let through.
+
+Fix: every simulation runs with `trtol=1` beside `reltol=1e-4` (the [spice] options of the sign-off configuration). With it the 40 us dump keeps the latch state through every pulse, at about 15% more time points.
+
+## A discharge pulse fired at enable
+
+Seen: about 1 us after EN rose, the comparator's output went high for 160 ns with the ramp at 16 mV, so CLK_OUT rose once at start-up before any ramp had ended, and the startup bench measured a first period of 5.9 us that belonged to no real ramp.
+
+Cause: the comparator's tail and its second-stage load start together from VBP, but the load only has to charge the small output node, while the first stage has to charge its output node x through the input pair before the second-stage NMOS can hold the output low.
+
+Fix: coqlo_comp holds its output low through a blanking node charged by a 25 nA copy of VBP into 34 fF, so the second stage is released about 1 us after the bias starts, long before the first ramp ends. CLK_OUT now first rises at the end of the first ramp, and the first full period at tt is 15.6 us at code 34 (startup bench, tt).
+
+## Measures in the benches found nothing
+
+Seen: every measure of the osc, idd and startup benches failed with "vector vdd is not available".
+
+Cause: inside .control an expression such as 'vdd/2' names a vector, not the deck's parameter, and the benches saved only the nets they measured.
+
+Fix: the benches save v(vdd) and take half its first value as the threshold.
+
+## Measures that start at another measure's time
+
+Seen: `.meas ... from=rise3` outside .control failed in ngspice.
+
+Cause: a .meas line outside .control cannot use another measure's result as a time bound.
+
+Fix: the benches measure inside .control and pass earlier results as `$&name`.
+
+## The comparator pair could not be a standard PMOS
+
+Seen: a pfet_01v8 pair at 1 uA needs |Vgs| near 1.12 V at tt (measured in a one-device deck), which leaves no headroom for the tail at ss, -40 C, 1.62 V with its gates at 0.6 V.
+
+Fix: the pair is pfet_01v8_lvt, sized at 140 um^2 per device for the offset of the plan.
+
+## Mid-code frequency with the comparator's load
+
+Seen: with five 28.5 um MIM units the first whole run gave a ramp of about 5.5 us, below the 98.7 kHz placement of code 32.
+
+Cause: the comparator's input pair adds about 0.8 pF of gate capacitance to the ramp node.
+
+Fix: MIM units of 27.2 um, so the ramp node totals about 8.2 pF; code 32 runs at 98.60 kHz at tt (osc bench, tt), within 0.1% of the 98.7 kHz placement.
