@@ -11,6 +11,9 @@ XMmain bmid VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=5 nf=2 ad=2.9 as=5.8 
 XMcasc VBP VBPC bmid VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145
 Icasc VBPC 0 0.2u
 XMcdio VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* hold current of the shaper, as the bias diode sets it
+Ibn VDD VBN 0.4u
+XMbn VBN VBN 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 
 Ven EN_src 0 pwl(0 0 0.5u 0 0.51u {vdd})
 Ren EN_src EN 1k
@@ -22,7 +25,7 @@ Rinp INP_src INP 1k
 
 * the shaper is the comparator's load in the core
 Xdut VDD 0 EN VBP VBPC INP VREF06 OUT coqlo_comp
-Xshaper VDD 0 OUT dis coqlo_schmitt
+Xshaper VDD 0 VBN OUT dis coqlo_schmitt
 Cdis dis 0 30f
 
 .control

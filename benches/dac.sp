@@ -9,7 +9,7 @@ Ren en_src en 1k
 Xref vref12 vref06 bench_ref err={vref_err}
 Xcode selc0 selc1 selc2 selc3 selc4 selc5 selc6 selc7 self0 self1 self2 self3 self4 self5 self6 self7 bench_code code={code}
 Xigen vdd 0 en vref12 vref06 selc0 selc1 selc2 selc3 selc4 selc5 selc6 selc7 self0 self1 self2 self3 self4 self5 self6 self7
-+ ramp vbp vbpc coqlo_igen
++ ramp vbp vbpc vbn coqlo_igen
 
 * ramp node held at mid-swing
 Vhold ramp 0 0.3

@@ -47,3 +47,19 @@ Seen: with five 28.5 um MIM units the first whole run gave a ramp of about 5.5 u
 Cause: the comparator's input pair adds about 0.8 pF of gate capacitance to the ramp node.
 
 Fix: MIM units of 27.2 um, so the ramp node totals about 8.2 pF; code 32 runs at 98.60 kHz at tt (osc bench, tt), within 0.1% of the 98.7 kHz placement.
+
+## The frequency fell by 8% from -40 to 105 C
+
+Seen: the first drift run at tt (code 34 found by the search) gave +4.0% at -40 C and -4.2% at 105 C, while the charging current at mid-code moved by less than 1.1% over the same range (igen bench, 30 samples).
+
+Cause: the dead time of each ramp, not the current. A deck that timed each part of one ramp at -40, 27 and 105 C showed two terms. The discharge pulse lasted 56, 142 and 234 ns, because with the ramp at 0 V the comparator's first-stage output can rise only to the tail voltage, near 0.45 V, where the old second-stage NMOS (nfet_01v8, 1/5) barely sinks its 1 uA load, so the comparator's recovery depended on two thresholds that drift apart with temperature. The first 0.1 V of the next ramp also rose 1.5 times faster at -40 C than the slope in mid-ramp and 1.0 times at 105 C, because the input pair's tail and gate charge were still settling when the switch let go, and that charge went into the ramp.
+
+Fix: the second-stage NMOS is an nfet_01v8_lvt of 2/1, so the comparator falls within 5 to 20 ns of the ramp being emptied, and the shaper holds the discharge for about 130 ns more with a current-starved edge fed from the bias diode (0.4 uA, set by VREF12, so flat in VDD). The input pair settles while the ramp is still held. In the same timing deck the ramp period at code 34 then moved by +0.7% at both -40 and 105 C, and the drift bench at tt gave 0% and -1.96% (code 33). The hold capacitor also places code 32 at 98.76 kHz (osc bench, tt). A separate bias line for the comparator's second-stage load was tried first and made no difference, so it was not kept.
+
+## The string voltage followed VDD
+
+Seen: after the dead-time fix, the first whole sign-off run gave drift_low = -2.51% at ss (-40 C, 1.62 V against 27 C, 1.8 V), just outside the specification's 2.5%. At -40 C the frequency at 1.62 V was 1.25% below the one at 1.8 V.
+
+Cause: the OTA's pair runs with its drains at very different voltages. The diode side of the load sits at VDD less one Vsg and so moves with VDD, while the output side is held at the follower's gate. DIBL and channel-length modulation of the pair then shift the settled FB by about 13 mV/V, read in a timing deck as FB = 0.7218, 0.7242 and 0.7261 V at 1.62, 1.8 and 1.98 V (tt, 27 C).
+
+Fix: both drains of the pair are cascoded by nfet_01v8_lvt devices with their gates on VREF12, so the pair sees about 0.8 V at any VDD. The loop keeps 71.6 deg of phase margin at tt (loop bench), code 32 runs at 98.72 kHz (osc bench, tt), and the drift bench gave -2.16% at ss and -2.14% at ff, both met. The frequency still falls by about 0.7% from 1.8 to 1.98 V, which is left for the corner work.

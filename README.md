@@ -1,0 +1,85 @@
+# Coqlo
+
+Coqlo is a 100 kHz relaxation-oscillator hard macro with production trim, built in SKY130 at 1.8 V. It is the sampling and wake-up timebase of a sensor chip. After one trim at 27 C it is meant to hold 100 kHz within 0.75%, and to drift no more than 2.5% from -40 to 105 C and from 1.62 to 1.98 V.
+
+A current generator charges a MIM capacitor from zero up to the 0.6 V reference. When the ramp reaches it, the comparator fires the discharge switch through a shaper, and a divide-by-two flip-flop turns the discharge pulses into a 50% clock. The charging current is set by a 6-bit unary string of res_high_po segments, and the trim logic finds the code at production test by counting a 16 MHz clock over four output periods.
+
+```
+ VREF12 --+--> bias ----> OTA (1:N weak-inversion pair) --> follower --+
+          |                 ^                                          |
+          |                 +-------- string R0 + Ron <----------------+
+          |                           (63 segments, 64 taps)           |
+          |                                 ^                          v
+          |                  SEL_C, SEL_F --+                   cascode mirror
+          |                                                            |
+ VREF06 --+-------------------------> comparator <----- ramp (MIM) <---+
+                                          |              ^
+                                          v              | discharge
+                                   shaper and hold ------+
+                                          |
+                                          v
+                                 divide by two ------------------> CLK_OUT
+```
+
+The string carries the ratioed pair's dVgs on top of VREF06, which rises with temperature and cancels the positive temperature coefficient of the poly resistor. Ron, an nfet_01v8 in deep triode with its gate on VREF12, sits at the ground end of the string and trims that balance.
+
+## Ports
+
+The IP is the analog macro coqlo_osc and the trim logic coqlo_trim, placed side by side.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VREF12 | input | 1.2 V from the chip reference, gate loads only |
+| VREF06 | input | 0.6 V tap of the same reference, gate loads only |
+| EN | input | high to run; low turns the bias off, holds the ramp empty and resets the divider |
+| CLK_OUT | output | 100 kHz, 50% duty |
+| CLK_TRIM | input | 16 MHz during production trim, stopped otherwise |
+| RST_N | input | asynchronous reset of the trim logic, active low |
+| START | input | a rising edge starts a search |
+| OVR, OVR_CODE[5:0] | input | pin override of the code |
+| CODE[5:0], DONE | output | the code in use, and the end of a search |
+
+Between the two, the logic drives the macro's one-hot tap selects SEL_C[7:0] and SEL_F[7:0] and reads CLK_OUT through a two-flop synchroniser. A higher code selects a shorter string and a higher frequency.
+
+## Trim
+
+With EN high and CLK_TRIM running, a rising edge on START begins the search. For each of bits 5 down to 0 the logic waits one output period, counts CLK_TRIM over four periods and keeps the bit when the count is above 640, which means the oscillator is slow. Of the last kept and the last dropped trial it holds the one whose count is nearer 640, and raises DONE. When no bit was kept, a seventh trial counts code 0. A search takes about 350 us. OVR puts OVR_CODE on the decoders at any time, so a code stored elsewhere can be forced after power-up.
+
+Code 32 sits about 1.5 codes below 100 kHz at typical (98.76 kHz, osc bench at tt on the schematic), because the slow and fast corners are not symmetric about typical. One code moves the frequency by about 0.88%.
+
+## Results
+
+Figures are from `signoff sim` on the schematic netlists (leaf cells with junction areas and estimated wire loads), 2026-12-24. Nothing is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+
+RESULTS_TABLE
+
+signoff/pending lists every row that is not met and every part that is not built yet, with its reason.
+
+## Getting started
+
+The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, the SKY130 PDK under $PDK_ROOT (sky130A), Python 3.11 or later with numpy, scipy and pytest, and `signoff`, the project's sign-off command. Only a SIGNOFF PASS from `signoff run` is signed off. `.ci/run` installs the Python packages and the few system packages it needs, then runs the test command below.
+
+| Command | What it does |
+|---|---|
+| `make netlist` | writes the leaf schematics from xschem/src and netlists them to cells/ |
+| `make sim CORNER=ss VDD=1.62 TEMP=-40` | runs the whole macro on transistors at code 32 and prints frequency, duty cycle and supply current |
+| `make trim CORNER=ff VREF_ERR=+2.5` | runs the trim search in d_cosim against the transistor oscillator and prints the code, both reference pins and the trimmed frequency |
+| `make mc SEEDS=30` | runs fixed-seed mismatch on the comparator and the current generator |
+| `make test` | builds the netlists and the logic, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
+
+`make test` passes when the verdict is SIGNOFF PASS or SIGNOFF OPEN, the latter meaning that everything that failed is listed in signoff/pending. A whole run takes about 30 minutes on 8 cores.
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| xschem/src | one device list per leaf cell, typed out into xschem/*.sch by xschem/mksch.py |
+| xschem/src/gen_rdac.py | types out the string and tap tree of coqlo_rdac.net |
+| spice | hand-written levels above the leaves: coqlo_igen, coqlo_core and the macro coqlo_osc |
+| rtl | the trim logic and its d_cosim wrapper |
+| benches | one ngspice deck per row of the specification, and the bench fixtures |
+| coqlo | the drift command bench and its measurements |
+| tests | pytest tests of the Python package, with their inputs in tests/cases |
+| signoff | the sign-off configuration, the specification's limits and the pending list |
+| doc | the design review and the failures met while building |
