@@ -46,13 +46,29 @@ Between the two, the logic drives the macro's one-hot tap selects SEL_C[7:0] and
 
 With EN high and CLK_TRIM running, a rising edge on START begins the search. For each of bits 5 down to 0 the logic waits one output period, counts CLK_TRIM over four periods and keeps the bit when the count is above 640, which means the oscillator is slow. Of the last kept and the last dropped trial it holds the one whose count is nearer 640, and raises DONE. When no bit was kept, a seventh trial counts code 0. A search takes about 350 us. OVR puts OVR_CODE on the decoders at any time, so a code stored elsewhere can be forced after power-up.
 
-Code 32 sits about 1.5 codes below 100 kHz at typical (98.76 kHz, osc bench at tt on the schematic), because the slow and fast corners are not symmetric about typical. One code moves the frequency by about 0.88%.
+Code 32 sits about 1.5 codes below 100 kHz at typical (98.72 kHz in the osc bench at tt, schematic), because the slow and fast corners are not symmetric about typical. One code moves the frequency by about 0.88%.
 
 ## Results
 
-Figures are from `signoff sim` on the schematic netlists (leaf cells with junction areas and estimated wire loads), 2026-12-24. Nothing is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+The figures below come from the whole sign-off run that `.ci/run` made on a clean clone on 2026-12-24 (verdict SIGNOFF OPEN), on the schematic netlists: leaf cells with junction areas and estimated wire loads. Nothing is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. Each row is judged at tt, ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 105 C, low R and C) unless its limit names one corner.
 
-RESULTS_TABLE
+| Row | Limit | Worst, corner | Status |
+|---|---|---|---|
+| Mid-code frequency (main_typical) | 95 to 105 kHz at tt | 98.72 kHz | met |
+| Duty cycle at mid-code (main_corners) | 49 to 51% | 49.999% (ss) | met |
+| Trimmed frequency error, reference at -2.5% and +2.5% (trim_freq) | within 0.75% | -0.40% (tt, -2.5%) | met |
+| Drift at the trimmed code, highest (drift_high) | at most 2.5% | +0.36% (ss) | met |
+| Drift at the trimmed code, lowest (drift_low) | at least -2.5% | -2.16% (ss) | met |
+| DAC step, smallest and largest (dac_step_min, dac_step_max) | 0.25% to 0.9% | 0.869% (ff), 0.884% (ss) | met |
+| DAC range above and below mid-code (dac_range_up, dac_range_down) | at least 15% | +30.9%, -24.3% (ff) | met |
+| Comparator offset sigma, 30 samples (comp_offset) | at most 2 mV | 1.53 mV (tt) | met |
+| Charging-current drift, worst of 30 samples (igen_drift_high, igen_drift_low) | within 2% | +0.38%, -1.25% (tt) | met |
+| Supply current (supply_current) | at most 15 uA at tt | 6.24 uA | met |
+| First full period after EN (first_period) | at most 25 us | 16.1 us (ss) | met |
+| Loop phase margin, codes 0, 32, 63 (loop_phase_margin) | at least 60 deg | 69.3 deg (ff) | met |
+| Model agreement, logic bench and reset, flow (model_agreement, logic_*, flow_*) |  | not built | open |
+| Drift, stretch (drift_high_stretch, drift_low_stretch) | within 1% | -2.16% (ss) | missed (stretch) |
+| Cycle jitter, .noise estimate, stretch (cycle_jitter) | at most 50 ppm | 158.8 ppm (ff) | missed (stretch) |
 
 signoff/pending lists every row that is not met and every part that is not built yet, with its reason.
 
@@ -68,7 +84,7 @@ The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, t
 | `make mc SEEDS=30` | runs fixed-seed mismatch on the comparator and the current generator |
 | `make test` | builds the netlists and the logic, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`make test` passes when the verdict is SIGNOFF PASS or SIGNOFF OPEN, the latter meaning that everything that failed is listed in signoff/pending. A whole run takes about 30 minutes on 8 cores.
+`make test` passes when the verdict is SIGNOFF PASS or SIGNOFF OPEN, the latter meaning that everything that failed is listed in signoff/pending. A whole run took about 20 minutes on 8 cores.
 
 ## Layout of the tree
 
