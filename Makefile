@@ -31,18 +31,14 @@ cells/%.spice: xschem/%.sch
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/cells $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-# signoff sim exits 1 when a row is missed, which is expected away from tt,
-# and 2 when it cannot run
-SIM = status=0; signoff sim signoff/coqlo.toml $(1) || status=$$?; test $$status -le 1
-
 sim: netlist
-	$(call SIM,osc idd --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP))
+	signoff sim signoff/coqlo.toml osc idd --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
 
 clean:
 	rm -rf build cells spec
 
 mc: netlist
-	$(call SIM,comp igen --samples $(SEEDS))
+	signoff sim signoff/coqlo.toml comp igen --samples $(SEEDS)
 
 # the CI: builds from source, runs the unit tests and the whole sign-off
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))

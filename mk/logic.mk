@@ -17,4 +17,4 @@ $(LOGIC_OBJECT): $(LOGIC_SOURCES)
 	iverilog -g2012 -Wall -s coqlo_trim_cosim -o $@ $(LOGIC_SOURCES)
 
 trim: netlist logic
-	$(call SIM,trim --corner $(CORNER) --at vref_err=$(VREF_ERR))
+	signoff sim signoff/coqlo.toml trim --corner $(CORNER) --at vref_err=$(VREF_ERR)

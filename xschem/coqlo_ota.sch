@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {coqlo_ota: five-transistor OTA with a 1:N weak-inversion pair for the PTAT term} 0 -220 0 0 0.5 0.5 {}
+T {coqlo_ota: cascoded OTA with a 1:N weak-inversion pair for the PTAT term} 0 -220 0 0 0.5 0.5 {}
 T {Typed out by xschem/mksch.py from xschem/src/coqlo_ota.net; edit that file and rerun make netlist.} 0 -170 0 0 0.3 0.3 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 860 -30 0 0 {name=l_Mcwide_d lab=mir}
 C {lab_pin.sym} 820 0 0 0 {name=l_Mcwide_g lab=VREF12}
 C {lab_pin.sym} 860 30 0 0 {name=l_Mcwide_s lab=dwide}
 C {lab_pin.sym} 860 0 0 0 {name=l_Mcwide_b lab=VSS}
-T {cascode, weak inversion, leaves 0.15 V for the load at ss cold 1.62 V} 900 40 0 0 0.2 0.2 {}
+T {low Vt keeps 0.32 V across it at ss, -40 C, 1.62 V} 900 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 0 0 0 {name=Mcone model=nfet_01v8_lvt spiceprefix=X W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1280 -30 0 0 {name=l_Mcone_d lab=OUT}
 C {lab_pin.sym} 1240 0 0 0 {name=l_Mcone_g lab=VREF12}

@@ -50,7 +50,7 @@ Code 32 sits about 1.5 codes below 100 kHz at typical (98.72 kHz in the osc benc
 
 ## Results
 
-The figures below come from the whole sign-off run that `.ci/run` made on a clean clone on 2026-12-24 (verdict SIGNOFF OPEN), on the schematic netlists: leaf cells with junction areas and estimated wire loads. Nothing is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. Each row is judged at tt, ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 105 C, low R and C) unless its limit names one corner.
+The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of commit 4a22409 on 2026-12-24 (verdict SIGNOFF OPEN), on the schematic netlists: leaf cells with junction areas and estimated wire loads. Nothing is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. Each row is judged at tt, ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 105 C, low R and C) unless its limit names one corner.
 
 | Row | Limit | Worst, corner | Status |
 |---|---|---|---|
@@ -84,7 +84,7 @@ The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, t
 | `make mc SEEDS=30` | runs fixed-seed mismatch on the comparator and the current generator |
 | `make test` | builds the netlists and the logic, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`make test` passes when the verdict is SIGNOFF PASS or SIGNOFF OPEN, the latter meaning that everything that failed is listed in signoff/pending. A whole run took about 20 minutes on 8 cores.
+`make sim`, `make trim` and `make mc` exit non-zero when a printed row is missed or a run gives no value, so `make sim CORNER=ss` fails on main_typical, which is judged at tt only. Read the printed rows. `make test` passes when the verdict is SIGNOFF PASS or SIGNOFF OPEN, the latter meaning that everything that failed is listed in signoff/pending. A whole run took about 20 minutes on 8 cores.
 
 ## Layout of the tree
 

@@ -52,9 +52,9 @@ Fix: MIM units of 27.2 um, so the ramp node totals about 8.2 pF; code 32 runs at
 
 Seen: the first drift run at tt (code 34 found by the search) gave +4.0% at -40 C and -4.2% at 105 C, while the charging current at mid-code moved by less than 1.1% over the same range (igen bench, 30 samples).
 
-Cause: the dead time of each ramp, not the current. A deck that timed each part of one ramp at -40, 27 and 105 C showed two terms. The discharge pulse lasted 56, 142 and 234 ns, because with the ramp at 0 V the comparator's first-stage output can rise only to the tail voltage, near 0.45 V, where the old second-stage NMOS (nfet_01v8, 1/5) barely sinks its 1 uA load, so the comparator's recovery depended on two thresholds that drift apart with temperature. The first 0.1 V of the next ramp also rose 1.5 times faster at -40 C than the slope in mid-ramp and 1.0 times at 105 C, because the input pair's tail and gate charge were still settling when the switch let go, and that charge went into the ramp.
+Cause: the dead time of each ramp, not the current. A deck that timed each part of one ramp at -40, 27 and 105 C showed two terms. The discharge pulse, which ended when the comparator fell back, lasted 56, 142 and 234 ns, so the comparator's recovery through its weak second-stage NMOS (nfet_01v8, 1/5, against a 1 uA load) set part of the period and moved with temperature. The first 0.1 V of the next ramp also rose 1.5 times faster at -40 C than the slope in mid-ramp and 1.0 times at 105 C. We read this as the input pair's tail and gate charge still settling when the switch let go, because a longer hold removed it, but the charge itself was not probed.
 
-Fix: the second-stage NMOS is an nfet_01v8_lvt of 2/1, so the comparator falls within 5 to 20 ns of the ramp being emptied, and the shaper holds the discharge for about 130 ns more with a current-starved edge fed from the bias diode (0.4 uA, set by VREF12, so flat in VDD). The input pair settles while the ramp is still held. In the same timing deck the ramp period at code 34 then moved by +0.7% at both -40 and 105 C, and the drift bench at tt gave 0% and -1.96% (code 33). The hold capacitor also places code 32 at 98.76 kHz (osc bench, tt). A separate bias line for the comparator's second-stage load was tried first and made no difference, so it was not kept.
+Fix: the second-stage NMOS is an nfet_01v8_lvt of 2/1, so the comparator falls within 5 to 20 ns of the ramp being emptied, and the shaper holds the discharge for about 130 ns more with a current-starved edge fed from the bias diode (0.4 uA, set by VREF12, so flat in VDD). The input pair settles while the ramp is still held. In the same timing deck, with a 70 fF hold capacitor, the ramp period at code 34 then moved by +0.7% at both -40 and 105 C, and the drift bench at tt gave 0% and -1.96% (code 33). The hold capacitor also places code 32 at 98.76 kHz (osc bench, tt). A separate bias line for the comparator's second-stage load was tried first and made no difference, so it was not kept.
 
 ## The string voltage followed VDD
 
