@@ -5,6 +5,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 
 LEAVES := $(basename $(notdir $(wildcard xschem/src/*.net)))
+# the drawn core; these leaves lose their estimated wire loads
+DRAWN := coqlo_ota coqlo_rdac coqlo_mirror coqlo_comp
 SCHEMATICS := $(LEAVES:%=xschem/%.sch)
 NETLISTS := $(LEAVES:%=cells/%.spice)
 
@@ -14,7 +16,7 @@ TEMP ?= 27
 VREF_ERR ?= 0
 SEEDS ?= 30
 
-.PHONY: all netlist sim trim mc test clean
+.PHONY: all netlist sim mc test clean
 .PRECIOUS: xschem/%.sch
 -include mk/*.mk
 
@@ -23,7 +25,7 @@ all: netlist
 netlist: $(NETLISTS)
 
 xschem/%.sch: xschem/src/%.net xschem/mksch.py
-	$(PYTHON) xschem/mksch.py $<
+	$(PYTHON) xschem/mksch.py $(if $(filter $*,$(DRAWN)),--drawn) $<
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 cells/%.spice: xschem/%.sch
@@ -43,7 +45,7 @@ mc: netlist
 # the CI: builds from source, runs the unit tests and the whole sign-off
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-test: netlist logic
+test: netlist logic layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \

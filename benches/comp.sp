@@ -7,8 +7,8 @@ Xref VREF12 VREF06 bench_ref err={vref_err}
 
 * bias as the mirror's input side sets it, 1 uA
 Ibias VBP 0 1u
-XMmain bmid VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145
-XMcasc VBP VBPC bmid VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145
+XMmain bmid VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=50 L=12.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058
+XMcasc VBP VBPC bmid VDD sky130_fd_pr__pfet_01v8_lvt W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058
 Icasc VBPC 0 0.2u
 XMcdio VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * hold current of the shaper, as the bias diode sets it
@@ -25,7 +25,7 @@ Rinp INP_src INP 1k
 
 * the shaper is the comparator's load in the core
 Xdut VDD 0 EN VBP VBPC INP VREF06 OUT coqlo_comp
-Xshaper VDD 0 VBN OUT dis coqlo_schmitt
+Xshaper VDD 0 EN OUT dis coqlo_schmitt
 Cdis dis 0 30f
 
 .control

@@ -16,7 +16,7 @@ Xload vdd_load 0 clk_out clk_buf bench_load
 
 .control
 save v(vdd) v(clk_out) i(vsupply)
-tran 5n 60u 0 20n
+tran 1n 60u 0 5n
 let half = v(vdd)[0] / 2
 meas tran rise3 when v(clk_out)=$&half rise=3
 meas tran rise4 when v(clk_out)=$&half rise=4

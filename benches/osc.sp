@@ -15,7 +15,11 @@ Xload vdd_load 0 clk_out clk_buf bench_load
 
 .control
 save v(vdd) v(clk_out) v(xosc.xcore.ramp) i(vsupply)
-tran 5n 110u 0 20n
+
+* With a 20 ns maximum step, a held latch of the divider sometimes settled in
+* its other state as a discharge pulse began at -40 C, a runt of about 30 ns
+* on CLK_OUT. None was seen with 14 ns, and 5 ns keeps a margin.
+tran 1n 110u 0 5n
 let half = v(vdd)[0] / 2
 
 * four whole periods after two to settle
@@ -37,5 +41,37 @@ let duty_pct = 100 * (fall3 - rise3 + fall4 - rise4 + fall5 - rise5 + fall6 - ri
 let ramp_min_mv = 1000 * ramp_min
 let idd_ua = -1e6 * supply
 print freq_khz duty_pct ramp_min_mv idd_ua
+
+* shortest high or low time after the first rising edge
+* Crossings are counted on the samples first, so that every measure below
+* has its event and none keeps a value from an earlier pass.
+let above = v(clk_out) gt half
+let points = length(above)
+let change = above[1,points-1] - above[0,points-2]
+let crossings = floor(mean(abs(change)) * (points - 1) + 0.5)
+let k = 1 + above[0]
+let found = 0
+let previous = 0
+let shortest = 1
+while k le crossings and k le 400
+  let crossing = -1
+  meas tran crossing when v(clk_out)=$&half cross=$&k
+  if crossing le previous
+    let found = 0
+    break
+  end
+  if found gt 0 and crossing - previous lt shortest
+    let shortest = crossing - previous
+  end
+  let previous = crossing
+  let found = found + 1
+  let k = k + 1
+end
+if found ge 5
+  let min_half_us = shortest * 1e6
+  print min_half_us
+else
+  echo "min_half_us not measured: under two whole periods of CLK_OUT, or a crossing not found"
+end
 .endc
 .end

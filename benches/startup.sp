@@ -17,7 +17,9 @@ Xload vdd_load 0 clk_out clk_buf bench_load
 save v(vdd) v(clk_out) v(en)
 
 * first run at code 32 picks the code nearest 100 kHz
-tran 5n 80u 0 20n
+* The maximum step is 5 ns, as in the osc bench, so that the divider's
+* latches keep their state between discharge pulses.
+tran 1n 80u 0 5n
 let half = v(vdd)[0] / 2
 meas tran rise3 when v(clk_out)=$&half rise=3
 meas tran rise5 when v(clk_out)=$&half rise=5
@@ -35,11 +37,43 @@ alterparam code = $&nearest
 reset
 
 * second run: enable to the second rising edge of CLK_OUT
-tran 5n 40u 0 20n
+tran 1n 40u 0 5n
 let half = v(vdd)[0] / 2
 meas tran t_en when v(en)=$&half rise=1
 meas tran t_second when v(clk_out)=$&half rise=2
 let first_period_us = (t_second - t_en) * 1e6
 print first_period_us
+
+* shortest high or low time from the first rising edge to the end
+* Crossings are counted on the samples first, so that every measure below
+* has its event and none keeps a value from an earlier pass.
+let above = v(clk_out) gt half
+let points = length(above)
+let change = above[1,points-1] - above[0,points-2]
+let crossings = floor(mean(abs(change)) * (points - 1) + 0.5)
+let k = 1 + above[0]
+let found = 0
+let previous = 0
+let shortest = 1
+while k le crossings and k le 400
+  let crossing = -1
+  meas tran crossing when v(clk_out)=$&half cross=$&k
+  if crossing le previous
+    let found = 0
+    break
+  end
+  if found gt 0 and crossing - previous lt shortest
+    let shortest = crossing - previous
+  end
+  let previous = crossing
+  let found = found + 1
+  let k = k + 1
+end
+if found ge 5
+  let min_half_us = shortest * 1e6
+  print min_half_us
+else
+  echo "min_half_us not measured: under two whole periods of CLK_OUT, or a crossing not found"
+end
 .endc
 .end

@@ -62,3 +62,53 @@ The plan was reviewed before any design work by working concrete cases through i
      - stretch only
      - None. Both rows stay printed as unmet.
      - drift bench, jitter bench (cycle_jitter)
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read as netlists and run at the three corners, the crossings and under 100 mismatch seeds, all on the schematic. Each finding below was mended before the core was drawn, or stays listed with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - a. Supply cliff at cold
+     - ss, code 60, -40 C: 97.82 kHz at 1.62 V against 98.90 at 1.80 V, which alone set drift_low at -2.16%.
+     - major
+     - The bias diode pair is low-Vt, so Mref stays saturated down to 1.57 V. The tap and line switches are low-Vt. The OTA's load is 4/8, so FB moves less with VDD. At ss, -40 C the frequency is now 0.3% lower at 1.62 V than at 1.8 V (scratch osc runs, code 60: 99.84 against 100.14 kHz), against 1.1% before. The 0.2% aim down to 1.57 V is not met, and the residue is mostly the hold's supply term at that corner.
+     - drift bench (drift_low), crossings
+   * - b. Supply slope at the top
+     - tt, code 34: 100.35 kHz at 1.8 V and 99.63 at 1.98 V, because the hold ended at an inverter threshold that follows VDD.
+     - major
+     - An RC hold ending at a low-Vt inverter near VDD/2 lasts a fixed share of RC at any VDD. The comparator's tail is 6 uA so the ramp no longer starts fast after the hold. At tt the frequency now moves by 0.12% over 1.62 to 1.98 V, at ff by under 0.1%, and at ss, -40 C by 0.43% (scratch osc runs).
+     - drift bench, which prints its nine frequencies
+   * - c. Charging-current mismatch
+     - 1.8% sigma of the charging current at mid-code (100 seeds, tt), against about 3.4% of spare trim range at ff and ss.
+     - major
+     - Mirror main devices of 625 um^2 (50/12.5) and cascodes of 50/2, same W/L as before, so the same headroom. 0.79% sigma on the schematic, 0.89% with the core extracted (igen bench, 30 seeds). `make mc` prints i_ua's sigma.
+     - igen bench with samples
+   * - d. Runt output pulses
+     - startup at ff, -40 C, 1.62 V with a 20 ns maximum step: two 27 ns pulses on CLK_OUT, 166 kHz read, code 0 picked.
+     - major
+     - Not a race in the divider but a latch flip between time points (see the design failures). Whole-macro benches run with a 5 ns maximum step, and the shortest half period is a figure.
+     - rows clock_min_half and startup_min_half (2 us at least)
+   * - e. The shaper's hold node with EN low
+     - VBN is off while EN is low, so the hold node floated and the first pulse after EN was undefined.
+     - minor
+     - The hold node is parked at VDD while EN is low, so the pulse is held on and the ramp empty. After EN the pulse ends one hold later, and the first real pulse starts from the same filled node as every other.
+     - startup bench (first_period, startup_min_half)
+   * - f. DAC step margin
+     - dac_step_max 0.884% at ss against 0.9%.
+     - minor
+     - The string is drawn with the series link running through each tap and the tap wire carrying no string current. 0.882% at most on the extracted string (coqlo_rdac configuration), 0.890% with wire resistance in a scratch extraction, most of which is contact resistance counted twice.
+     - dac bench on the extracted core, row rdac_step_max
+   * - g. make sim at other corners
+     - make sim CORNER=ss exits 1 because main_typical is judged at tt only.
+     - minor
+     - Not mended. signoff sim exits 1 whenever a printed row is missed at the corner it ran, and the project does not reinterpret its verdict. Listed as pending.
+     - none

@@ -41,13 +41,13 @@ C {lab_pin.sym} 400 200 0 0 {name=l_Msw_g lab=EN}
 C {lab_pin.sym} 440 230 0 0 {name=l_Msw_s lab=VSS}
 C {lab_pin.sym} 440 200 0 0 {name=l_Msw_b lab=VSS}
 T {cuts the reference while EN is low, 1 mV drop} 480 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=Mpd model=pfet_01v8 spiceprefix=X W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 200 0 0 {name=Mpd model=pfet_01v8_lvt spiceprefix=X W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 860 230 0 0 {name=l_Mpd_d lab=pref}
 C {lab_pin.sym} 820 200 0 0 {name=l_Mpd_g lab=pref}
 C {lab_pin.sym} 860 170 0 0 {name=l_Mpd_s lab=VDD}
 C {lab_pin.sym} 860 200 0 0 {name=l_Mpd_b lab=VDD}
-T {diode of the reference current} 900 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 200 0 0 {name=Mpo model=pfet_01v8 spiceprefix=X W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {low Vt keeps Mref saturated down to 1.57 V at ss, -40 C} 900 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 200 0 0 {name=Mpo model=pfet_01v8_lvt spiceprefix=X W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1280 230 0 0 {name=l_Mpo_d lab=vbn}
 C {lab_pin.sym} 1240 200 0 0 {name=l_Mpo_g lab=pref}
 C {lab_pin.sym} 1280 170 0 0 {name=l_Mpo_s lab=VDD}

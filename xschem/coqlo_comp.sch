@@ -14,30 +14,30 @@ C {iopin.sym} -300 160 0 0 {name=p5 lab=VBPC}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=INP}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=INN}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=OUT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MT1 model=pfet_01v8_lvt spiceprefix=X W=20 L=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MT1 model=pfet_01v8_lvt spiceprefix=X W=60 L=5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 30 0 0 {name=l_MT1_d lab=tail_m}
 C {lab_pin.sym} -20 0 0 0 {name=l_MT1_g lab=VBP}
 C {lab_pin.sym} 20 -30 0 0 {name=l_MT1_s lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l_MT1_b lab=VDD}
-T {mirror unit, same as the ramp's copy} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=MT2 model=pfet_01v8_lvt spiceprefix=X W=20 L=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {three times the W/L of the mirror, about 3 uA} 60 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=MT2 model=pfet_01v8_lvt spiceprefix=X W=60 L=5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 440 30 0 0 {name=l_MT2_d lab=tail_m}
 C {lab_pin.sym} 400 0 0 0 {name=l_MT2_g lab=VBP}
 C {lab_pin.sym} 440 -30 0 0 {name=l_MT2_s lab=VDD}
 C {lab_pin.sym} 440 0 0 0 {name=l_MT2_b lab=VDD}
-T {second unit for the 2 uA tail} 480 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=MT3 model=pfet_01v8_lvt spiceprefix=X W=20 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {matches MT1} 480 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=MT3 model=pfet_01v8_lvt spiceprefix=X W=60 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 860 30 0 0 {name=l_MT3_d lab=tail}
 C {lab_pin.sym} 820 0 0 0 {name=l_MT3_g lab=VBPC}
 C {lab_pin.sym} 860 -30 0 0 {name=l_MT3_s lab=tail_m}
 C {lab_pin.sym} 860 0 0 0 {name=l_MT3_b lab=VDD}
-T {unit cascode} 900 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 0 0 0 {name=MT4 model=pfet_01v8_lvt spiceprefix=X W=20 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {cascode} 900 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 0 0 0 {name=MT4 model=pfet_01v8_lvt spiceprefix=X W=60 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1280 30 0 0 {name=l_MT4_d lab=tail}
 C {lab_pin.sym} 1240 0 0 0 {name=l_MT4_g lab=VBPC}
 C {lab_pin.sym} 1280 -30 0 0 {name=l_MT4_s lab=tail_m}
 C {lab_pin.sym} 1280 0 0 0 {name=l_MT4_b lab=VDD}
-T {unit cascode} 1320 40 0 0 0.2 0.2 {}
+T {cascode} 1320 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MP1 model=pfet_01v8_lvt spiceprefix=X W=40 L=3.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 230 0 0 {name=l_MP1_d lab=x}
 C {lab_pin.sym} -20 200 0 0 {name=l_MP1_g lab=INP}
@@ -50,30 +50,30 @@ C {lab_pin.sym} 400 200 0 0 {name=l_MP2_g lab=INN}
 C {lab_pin.sym} 440 170 0 0 {name=l_MP2_s lab=tail}
 C {lab_pin.sym} 440 200 0 0 {name=l_MP2_b lab=tail}
 T {matches MP1} 480 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 200 0 0 {name=MN1 model=nfet_01v8 spiceprefix=X W=2 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 840 200 0 0 {name=MN1 model=nfet_01v8 spiceprefix=X W=6 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 860 170 0 0 {name=l_MN1_d lab=d2}
 C {lab_pin.sym} 820 200 0 0 {name=l_MN1_g lab=d2}
 C {lab_pin.sym} 860 230 0 0 {name=l_MN1_s lab=VSS}
 C {lab_pin.sym} 860 200 0 0 {name=l_MN1_b lab=VSS}
-T {long L keeps its offset share small} 900 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 200 0 0 {name=MN2 model=nfet_01v8 spiceprefix=X W=2 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {long L keeps its offset share small, wide for the 3 uA per side} 900 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 200 0 0 {name=MN2 model=nfet_01v8 spiceprefix=X W=6 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1280 170 0 0 {name=l_MN2_d lab=x}
 C {lab_pin.sym} 1240 200 0 0 {name=l_MN2_g lab=d2}
 C {lab_pin.sym} 1280 230 0 0 {name=l_MN2_s lab=VSS}
 C {lab_pin.sym} 1280 200 0 0 {name=l_MN2_b lab=VSS}
 T {matches MN1} 1320 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MN3 model=nfet_01v8_lvt spiceprefix=X W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MN3 model=nfet_01v8 spiceprefix=X W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 370 0 0 {name=l_MN3_d lab=OUT}
 C {lab_pin.sym} -20 400 0 0 {name=l_MN3_g lab=x}
 C {lab_pin.sym} 20 430 0 0 {name=l_MN3_s lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l_MN3_b lab=VSS}
-T {OUT falls 5 to 20 ns after the ramp is emptied} 60 440 0 0 0.2 0.2 {}
+T {x sits near the tail once the ramp is emptied, so it still sinks several uA and OUT falls at once} 60 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 400 0 0 {name=ML1 model=pfet_01v8_lvt spiceprefix=X W=20 L=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 440 430 0 0 {name=l_ML1_d lab=out_m}
 C {lab_pin.sym} 400 400 0 0 {name=l_ML1_g lab=VBP}
 C {lab_pin.sym} 440 370 0 0 {name=l_ML1_s lab=VDD}
 C {lab_pin.sym} 440 400 0 0 {name=l_ML1_b lab=VDD}
-T {one mirror unit as load} 480 440 0 0 0.2 0.2 {}
+T {the mirror's W/L, about 1 uA as load} 480 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 400 0 0 {name=ML2 model=pfet_01v8_lvt spiceprefix=X W=20 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 860 430 0 0 {name=l_ML2_d lab=OUT}
 C {lab_pin.sym} 820 400 0 0 {name=l_ML2_g lab=VBPC}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 440 630 0 0 {name=l_MHC_d lab=holdb}
 C {lab_pin.sym} 400 600 0 0 {name=l_MHC_g lab=VBP}
 C {lab_pin.sym} 440 570 0 0 {name=l_MHC_s lab=VDD}
 C {lab_pin.sym} 440 600 0 0 {name=l_MHC_b lab=VDD}
-T {about 25 nA, a fortieth of a mirror unit, starts with the bias} 480 640 0 0 0.2 0.2 {}
+T {about 25 nA, a fortieth of the mirror's W/L, starts with the bias} 480 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 600 0 0 {name=MHR model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 860 570 0 0 {name=l_MHR_d lab=holdb}
 C {lab_pin.sym} 820 600 0 0 {name=l_MHR_g lab=enb}
@@ -128,28 +128,3 @@ C {lab_pin.sym} 820 800 0 0 {name=l_MOFF_g lab=hold}
 C {lab_pin.sym} 860 830 0 0 {name=l_MOFF_s lab=VSS}
 C {lab_pin.sym} 860 800 0 0 {name=l_MOFF_b lab=VSS}
 T {outruns the 1 uA load} 900 840 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 1040 0 0 0.3 0.3 {}
-C {capa.sym} 0 1100 0 0 {name=Cw1 m=1 value=2.6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1070 0 0 {name=l_w1_p lab=d2}
-C {lab_pin.sym} 0 1130 0 0 {name=l_w1_m lab=VSS}
-C {capa.sym} 80 1100 0 0 {name=Cw2 m=1 value=2.2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 80 1070 0 0 {name=l_w2_p lab=enb}
-C {lab_pin.sym} 80 1130 0 0 {name=l_w2_m lab=VSS}
-C {capa.sym} 160 1100 0 0 {name=Cw3 m=1 value=2.2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 160 1070 0 0 {name=l_w3_p lab=hold}
-C {lab_pin.sym} 160 1130 0 0 {name=l_w3_m lab=VSS}
-C {capa.sym} 240 1100 0 0 {name=Cw4 m=1 value=3.0f footprint=1206 device="wire load"}
-C {lab_pin.sym} 240 1070 0 0 {name=l_w4_p lab=holdb}
-C {lab_pin.sym} 240 1130 0 0 {name=l_w4_m lab=VSS}
-C {capa.sym} 320 1100 0 0 {name=Cw5 m=1 value=1.8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 320 1070 0 0 {name=l_w5_p lab=out_m}
-C {lab_pin.sym} 320 1130 0 0 {name=l_w5_m lab=VSS}
-C {capa.sym} 400 1100 0 0 {name=Cw6 m=1 value=2.6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 1070 0 0 {name=l_w6_p lab=tail}
-C {lab_pin.sym} 400 1130 0 0 {name=l_w6_m lab=VSS}
-C {capa.sym} 480 1100 0 0 {name=Cw7 m=1 value=2.6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 480 1070 0 0 {name=l_w7_p lab=tail_m}
-C {lab_pin.sym} 480 1130 0 0 {name=l_w7_m lab=VSS}
-C {capa.sym} 560 1100 0 0 {name=Cw8 m=1 value=2.2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 560 1070 0 0 {name=l_w8_p lab=x}
-C {lab_pin.sym} 560 1130 0 0 {name=l_w8_m lab=VSS}

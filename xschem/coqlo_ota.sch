@@ -38,18 +38,18 @@ C {lab_pin.sym} 1240 0 0 0 {name=l_Mcone_g lab=VREF12}
 C {lab_pin.sym} 1280 30 0 0 {name=l_Mcone_s lab=done}
 C {lab_pin.sym} 1280 0 0 0 {name=l_Mcone_b lab=VSS}
 T {matches Mcwide} 1320 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=Mld model=pfet_01v8_lvt spiceprefix=X W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=Mld model=pfet_01v8_lvt spiceprefix=X W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 230 0 0 {name=l_Mld_d lab=mir}
 C {lab_pin.sym} -20 200 0 0 {name=l_Mld_g lab=mir}
 C {lab_pin.sym} 20 170 0 0 {name=l_Mld_s lab=VDD}
 C {lab_pin.sym} 20 200 0 0 {name=l_Mld_b lab=VDD}
-T {mirror load, long for gain} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 200 0 0 {name=Mlo model=pfet_01v8_lvt spiceprefix=X W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {mirror load, long because its drain follows VDD and Mlo's does not, small so its pole stays above 1 MHz} 60 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 200 0 0 {name=Mlo model=pfet_01v8_lvt spiceprefix=X W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 440 230 0 0 {name=l_Mlo_d lab=OUT}
 C {lab_pin.sym} 400 200 0 0 {name=l_Mlo_g lab=mir}
 C {lab_pin.sym} 440 170 0 0 {name=l_Mlo_s lab=VDD}
 C {lab_pin.sym} 440 200 0 0 {name=l_Mlo_b lab=VDD}
-T {output side of the load} 480 240 0 0 0.2 0.2 {}
+T {output side of the load, 0.6 mV of FB over 1.62 to 1.98 V} 480 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 200 0 0 {name=Mtail model=nfet_01v8 spiceprefix=X W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 860 170 0 0 {name=l_Mtail_d lab=tail}
 C {lab_pin.sym} 820 200 0 0 {name=l_Mtail_g lab=VBN}
@@ -70,16 +70,3 @@ C {lab_pin.sym} 400 400 0 0 {name=l_Mpre_g lab=EN}
 C {lab_pin.sym} 440 370 0 0 {name=l_Mpre_s lab=VREF12}
 C {lab_pin.sym} 440 400 0 0 {name=l_Mpre_b lab=VDD}
 T {start-up boost: parks the follower gate at VREF12 while EN is low} 480 440 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 640 0 0 0.3 0.3 {}
-C {capa.sym} 0 700 0 0 {name=Cw1 m=1 value=1.8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 670 0 0 {name=l_w1_p lab=done}
-C {lab_pin.sym} 0 730 0 0 {name=l_w1_m lab=VSS}
-C {capa.sym} 80 700 0 0 {name=Cw2 m=1 value=1.8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 80 670 0 0 {name=l_w2_p lab=dwide}
-C {lab_pin.sym} 80 730 0 0 {name=l_w2_m lab=VSS}
-C {capa.sym} 160 700 0 0 {name=Cw3 m=1 value=2.6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 160 670 0 0 {name=l_w3_p lab=mir}
-C {lab_pin.sym} 160 730 0 0 {name=l_w3_m lab=VSS}
-C {capa.sym} 240 700 0 0 {name=Cw4 m=1 value=2.2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 240 670 0 0 {name=l_w4_p lab=tail}
-C {lab_pin.sym} 240 730 0 0 {name=l_w4_m lab=VSS}

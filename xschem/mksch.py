@@ -69,10 +69,13 @@ def wire_loads(ports, devices, ground):
     return [(node, 1.0 + 0.4 * count[node]) for node in sorted(inner)], ground
 
 
-def write(source, target):
+def write(source, target, drawn=False):
     name, ports, devices, title = parse(source.read_text())
     ground = "VSS" if "VSS" in ports else ports[-1]
     loads, ground = wire_loads(ports, devices, ground)
+    # a drawn leaf gets its wiring from the extraction instead
+    if drawn:
+        loads = []
     out = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     out.append(f"T {{{name}: {title}}} 0 -220 0 0 0.5 0.5 {{}}")
     out.append(f"T {{Typed out by xschem/mksch.py from xschem/src/{source.name}; edit that file and rerun make netlist.}} 0 -170 0 0 0.3 0.3 {{}}")
@@ -103,7 +106,8 @@ def write(source, target):
         if note:
             out.append(f"T {{{note}}} {x + 60} {y + 40} 0 0 0.2 0.2 {{}}")
     base = ((len(devices) + COLUMNS - 1) // COLUMNS) * PITCH_Y + 100
-    out.append(f"T {{estimated wire loads}} 0 {base - 60} 0 0 0.3 0.3 {{}}")
+    if loads:
+        out.append(f"T {{estimated wire loads}} 0 {base - 60} 0 0 0.3 0.3 {{}}")
     for index, (node, farads) in enumerate(loads):
         x, y = (index % 12) * 80, base + (index // 12) * 120
         out.append(f"C {{capa.sym}} {x} {y} 0 0 {{name=Cw{index + 1} m=1 value={farads:.1f}f footprint=1206 device=\"wire load\"}}")
@@ -113,6 +117,9 @@ def write(source, target):
 
 
 if __name__ == "__main__":
+    drawn = "--drawn" in sys.argv[1:]
     for argument in sys.argv[1:]:
+        if argument == "--drawn":
+            continue
         source = Path(argument)
-        write(source, source.parent.parent / (source.stem + ".sch"))
+        write(source, source.parent.parent / (source.stem + ".sch"), drawn)

@@ -50,10 +50,10 @@ def main():
     # level 1: tap 8i+j to fine line j, gated by coarse select i
     for code in range(64):
         coarse, fine = divmod(code, 8)
-        lines.append(f"Mt{code} line{fine} selc_g{coarse} tap{code} VSS nfet_01v8 W=10 L=0.15 nf=2 ; about 0.8 kOhm at ss cold, 0.1% of the string")
+        lines.append(f"Mt{code} line{fine} selc_g{coarse} tap{code} VSS nfet_01v8_lvt W=10 L=0.15 nf=2 ; low Vt: at ss, -40 C a standard device lost half its overdrive from 1.8 to 1.57 V and moved the current by 0.7%")
     # level 2: fine line j to the follower's source
     for fine in range(8):
-        lines.append(f"Ml{fine} FB self_g{fine} line{fine} VSS nfet_01v8 W=10 L=0.15 nf=2 ; same as the tap switches, so the path is symmetric")
+        lines.append(f"Ml{fine} FB self_g{fine} line{fine} VSS nfet_01v8_lvt W=10 L=0.15 nf=2 ; same as the tap switches, so the path is symmetric")
 
     # select buffers
     for name in [f"C{i}" for i in range(8)] + [f"F{j}" for j in range(8)]:

@@ -1,0 +1,30 @@
+# Drawn core: Magic layout, then DRC, LVS and extraction through the analog configurations
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SCRIPT := layout/coqlo_core.tcl
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+
+.PHONY: layout
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: $(LAYOUT_SCRIPT)
+	@mkdir -p build/layout
+	cd build/layout && LAYOUT_CELLS="$(DRAWN)" magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$(LAYOUT_SCRIPT) < /dev/null > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "magic wrote no $$gds"; tail -n 30 build/layout/magic.log; exit 1; }; done
+
+# DRC, LVS and extraction of each drawn leaf with its own row, then the core's
+# drift, DAC and trim benches on the extracted netlists
+DRAWN_CONFIGS := $(DRAWN:%=signoff/%.toml)
+
+.PHONY: pex
+
+pex: netlist logic layout
+	@mkdir -p build
+	@status=0; for config in $(DRAWN_CONFIGS); do \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log | tail -n 1; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF PASS' || status=1; \
+	done; \
+	for bench in dac drift trim; do \
+	  signoff sim signoff/coqlo.toml $$bench | tee build/pex-$$bench.log | grep -E '^row' || status=1; \
+	done; exit $$status

@@ -23,6 +23,12 @@ A current generator charges a MIM capacitor from zero up to the 0.6 V reference.
 
 The string carries the ratioed pair's dVgs on top of VREF06, which rises with temperature and cancels the positive temperature coefficient of the poly resistor. Ron, an nfet_01v8 in deep triode with its gate on VREF12, sits at the ground end of the string and trims that balance.
 
+Each discharge pulse starts when the comparator fires and ends when an RC timer in the shaper expires (about 230 ns at tt). The timer ends at a low-Vt inverter near VDD/2, so the pulse lasts a fixed share of RC at any supply. While the ramp is held, the comparator's 6 uA tail recharges the charge that the ramp's 0.6 V step coupled through the input pair, so the next ramp starts at its own slope.
+
+![The drawn core](doc/core_layout.png)
+
+The drawn core, from left: the trim string with its switches and buffers, the OTA with its two MIM capacitors, the comparator, and the mirror (rendered from build/layout by doc/plot_layout.py).
+
 ## Ports
 
 The IP is the analog macro coqlo_osc and the trim logic coqlo_trim, placed side by side.
@@ -81,10 +87,12 @@ The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, t
 | `make netlist` | writes the leaf schematics from xschem/src and netlists them to cells/ |
 | `make sim CORNER=ss VDD=1.62 TEMP=-40` | runs the whole macro on transistors at code 32 and prints frequency, duty cycle and supply current |
 | `make trim CORNER=ff VREF_ERR=+2.5` | runs the trim search in d_cosim against the transistor oscillator and prints the code, both reference pins and the trimmed frequency |
-| `make mc SEEDS=30` | runs fixed-seed mismatch on the comparator and the current generator |
-| `make test` | builds the netlists and the logic, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make mc SEEDS=30` | runs fixed-seed mismatch on the comparator and the current generator, and prints the charging current's sigma (i_ua) |
+| `make layout pex` | draws the core with layout/coqlo_core.tcl into build/layout, runs DRC (Magic and the kit's KLayout deck), netgen LVS and extraction with each drawn leaf's own row, then reruns the dac, drift and trim benches on the extracted core |
+| `make crossings` | runs the osc, startup, dac, loop, comp and igen benches at the crossings of the specification's ranges (crossings/coqlo_crossings.toml), outside CI; doc/crossings.md keeps the results |
+| `make test` | builds the netlists, the logic and the layout, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`make sim`, `make trim` and `make mc` exit non-zero when a printed row is missed or a run gives no value, so `make sim CORNER=ss` fails on main_typical, which is judged at tt only. Read the printed rows. `make test` passes when the verdict is SIGNOFF PASS or SIGNOFF OPEN, the latter meaning that everything that failed is listed in signoff/pending. A whole run took about 20 minutes on 8 cores.
+`make sim`, `make trim` and `make mc` print each row with its limit and keep the exit status of `signoff sim`, which is non-zero when a printed row is missed at the corner that ran, even a row that the limits judge at tt only (main_typical at ss). Read the printed rows. `make test` passes when the verdict is SIGNOFF PASS or SIGNOFF OPEN, the latter meaning that everything that failed is listed in signoff/pending. A whole run took about 20 minutes on 8 cores.
 
 ## Layout of the tree
 
@@ -93,9 +101,11 @@ The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, t
 | xschem/src | one device list per leaf cell, typed out into xschem/*.sch by xschem/mksch.py |
 | xschem/src/gen_rdac.py | types out the string and tap tree of coqlo_rdac.net |
 | spice | hand-written levels above the leaves: coqlo_igen, coqlo_core and the macro coqlo_osc |
+| layout | coqlo_core.tcl, the Magic script that draws coqlo_ota, coqlo_rdac, coqlo_mirror and coqlo_comp from the kit's device generators |
 | rtl | the trim logic and its d_cosim wrapper |
 | benches | one ngspice deck per row of the specification, and the bench fixtures |
 | coqlo | the drift command bench and its measurements |
-| tests | pytest tests of the Python package, with their inputs in tests/cases |
-| signoff | the sign-off configuration, the specification's limits and the pending list |
-| doc | the design review and the failures met while building |
+| tests | pytest tests of the Python package, with their inputs and the planted faults' patches in tests/cases |
+| signoff | the sign-off configuration (coqlo.toml, kind models), one configuration of kind analog for each drawn leaf, the specification's limits and the pending list |
+| crossings | the configuration of the crossing runs, which CI does not run |
+| doc | the design review, the failures met while building, the crossing results and the layout plot with its script |

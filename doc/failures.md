@@ -63,3 +63,52 @@ Seen: after the dead-time fix, the first whole sign-off run gave drift_low = -2.
 Cause: the OTA's pair runs with its drains at very different voltages. The diode side of the load sits at VDD less one Vsg and so moves with VDD, while the output side is held at the follower's gate. DIBL and channel-length modulation of the pair then shift the settled FB by about 13 mV/V, read in a timing deck as FB = 0.7218, 0.7242 and 0.7261 V at 1.62, 1.8 and 1.98 V (tt, 27 C).
 
 Fix: both drains of the pair are cascoded by nfet_01v8_lvt devices with their gates on VREF12, so the pair sees about 0.8 V at any VDD. The loop keeps 71.6 deg of phase margin at tt (loop bench), code 32 runs at 98.72 kHz (osc bench, tt), and the drift bench gave -2.16% at ss and -2.14% at ff, both met. The frequency still falls by about 0.7% from 1.8 to 1.98 V, which is left for the corner work.
+
+## The frequency fell at low supply at ss, -40 C
+
+Seen: at ss, code 60, -40 C the osc bench gave 99.89, 99.86, 98.78 and 97.56 kHz at 1.8, 1.70, 1.62 and 1.57 V (scratch runs of the osc deck with the sign-off header). This alone set drift_low at -2.16%.
+
+Cause: not the comparator. An operating point with the ramp held showed three terms. The bias generator's PMOS diode (pfet_01v8) left Mref's drain at 0.37 V against its source at 0.37 V at 1.57 V, so the bias current, and with it the shaper's hold current, fell with VDD. The tap and line switches (nfet_01v8) had about 0.15 V of overdrive with their sources near 0.7 V, and their resistance moved the string current by 0.7% from 1.8 to 1.57 V. The OTA moved FB by 2 mV through channel-length modulation of its load, whose diode side follows VDD.
+
+Fix: the bias diode pair is pfet_01v8_lvt (Mref's drain now at 0.79 V at 1.57 V), the switches are nfet_01v8_lvt, and the OTA load is 4/8 instead of 4/4. A 8/16 load halved the FB shift again but put the load's mirror pole near 240 kHz and took the loop's phase margin to 61 deg at ff, so it was not kept.
+
+## The ramp started fast after each discharge
+
+Seen: with the cliff mended, the period at ss, -40 C still moved by 1.3% from 1.57 to 1.98 V, and at tt the first 100 ns of every ramp rose at 2.2 times the mid-ramp slope.
+
+Cause: a probe of the currents into the ramp node showed the comparator's INP supplying 1.36 uA for about 150 ns after the release, while its tail climbed from 0.81 to 1.08 V. While the ramp is low the input device sits in deep triode with its channel at the tail, which the other side pins near VREF06 + Vsg. Its 140 um^2 of gate couples the 0.6 V discharge step into the tail, and the 2 uA tail current then recharges the tail through that same capacitance, so the part not recharged during the hold lands on the next ramp. With a 4x smaller pair the extra charge vanished, which confirmed the path. The amount depended on the hold's length, which itself moved with VDD.
+
+Fix: the comparator's tail is about 6 uA, and the hold lasts about 230 ns at tt. The extra charge is now under 3 mV of ramp and does not follow VDD.
+
+## Holds that followed VDD or temperature
+
+Seen, in turn:
+- The old hold (65 fF discharged from VDD at 0.4 uA until an inverter at VDD/2 tripped) lasted C VDD / 2I, and moved the period by 0.7% from 1.8 to 1.98 V.
+- A hold ending at one PMOS threshold below VDD did not follow VDD, but the threshold and the bias current both moved with temperature, so the hold went from 160 to 78 ns between -40 and 105 C at tt, and the frequency from -2.5% to +0.9%.
+- A first RC hold with 400 fF was not refilled to VDD during the comparator's 12 ns high time at ss, -40 C, 1.57 V, so it lasted 36 ns there.
+
+Fix: an RC hold. A 4 um PMOS fills 200 fF to VDD within the comparator's high time, the node then discharges through about 1 MOhm of res_high_po, and a low-Vt inverter near VDD/2 ends the pulse. The hold lasts a fixed share of RC at any VDD. At tt it moved by 1% over 1.62 to 1.98 V; at ss, -40 C it still moves by 5%, because the inverter's threshold there is a smaller share of a low VDD.
+
+## The comparator's offset at ff
+
+Seen: the comparator's own configuration gave 3.46 mV of offset at ff, 105 C on the extracted cell, and 3.45 mV on the schematic.
+
+Cause: the low-Vt 2/1 second-stage device tripped at 0.44 V while the first stage balances with x at MN1's gate voltage, 0.70 V. With a first-stage gain of about 75 at ff, 105 C, the difference is 3.5 mV at the input.
+
+Fix: MN3 is an nfet_01v8 of 1/4, at MN1's current density. The offset is -0.22 to 0.07 mV over the three corners (comparator configuration, extracted).
+
+## A runt pulse on CLK_OUT
+
+Seen: the startup deck at ff, -40 C, 1.62 V, code 32 read 166 kHz and picked code 0. CLK_OUT rose about 27 ns before the third and fourth discharge pulses and fell at them.
+
+Cause: not a race. A saved run showed every divider node flipping in one 1.24 ns step while the clock, EN and the shaper were static, after a 15.3 ns step. Both latch states are solutions with the clock low, and the simulator landed on the other one. The divider alone toggled once per edge for clock edges of 0.2 to 100 ns with a 10 ps step. A sweep of 50 osc runs over corners, supplies, temperatures and codes gave 5 runts at a 20 ns maximum step and none at 14, 10 or 5 ns.
+
+Fix: every bench that runs the whole macro uses a 5 ns maximum step, and osc and startup print the shortest CLK_OUT half period after the first rising edge (min_half_us), held by the rows clock_min_half and startup_min_half at 2 us.
+
+## An empty GDS from a second layout run
+
+Seen: a second build of a drawn cell in the same folder wrote a 0-byte GDS while Magic exited 0.
+
+Cause: the script loaded the CELL.mag of the earlier run, which names generator cells that were never saved.
+
+Fix: the script deletes CELL.mag before it starts each cell, and the layout rule checks that every GDS is non-empty.
