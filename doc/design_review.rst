@@ -112,3 +112,53 @@ The first whole circuit was read as netlists and run at the three corners, the c
      - minor
      - Not mended. signoff sim exits 1 whenever a printed row is missed at the corner it ran, and the project does not reinterpret its verdict. Listed as pending.
      - none
+
+Review of the changed plan
+--------------------------
+
+The mends above changed the bias devices, the switch type, the OTA load, the mirror, the comparator and the hold, so the changed plan was reviewed again against the specification by a reviewer who had no part in it. The review came after the changes were built, not before. It ran about 40 whole-macro transients and the loop and dac benches on the schematic at the corners and crossings. Its figures are from the schematic; ours in the results are from the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1. The comparator's release time is in the period
+     - The RC timer starts when the comparator returns low. After the discharge the tail falls below MN3's trip point, so the comparator stays high for 24, 48 and 85 ns at -40, 27 and 105 C (tt), and 61 of the 70 ns that the dead time moves over temperature are this release. Worst drift on the schematic -1.20% (ss, 105 C, 1.62 V).
+     - major
+     - Not mended in this change. The binding drift rows keep about 1.5% of margin with the core extracted. The fix is to start the timer when the comparator fires (a short precharge pulse from the firing edge), so the pulse lasts the hold alone while the hold is longer than the release. Listed as pending.
+     - drift bench
+   * - R2. The trim range runs out at a crossing
+     - ff devices with high R and C need about +33% of current at mid-code against +31% of string. Ss devices with low R and C keep about one code at the fast end. The dead time spreads from 205 to 371 ns over those crossings.
+     - major
+     - Listed (crossing-ff-high-rc). The specification's corners pair high R and C with ss only. Mending R1 narrows the dead-time spread. Code 32 was moved 2 codes faster so that both binding corners keep about 3% of spare range.
+     - make crossings, trim bench
+   * - R3. The model's period equation has no release term
+     - T = 2(t1 + tr + tau) leaves out the comparator's release, which is up to 97 ns of 5058 (ff, 105 C, 1.98 V), so a model without it is up to 1.9% fast against a 1% limit.
+     - major
+     - For the model's own work: either mend R1 or give the model a block run of the comparator and shaper with the real ramp. Listed with the model.
+     - model_agreement, not built
+   * - R4. The plan's figures predate the last comparator change
+     - Code 32 at tt measured 97.96 kHz on the schematic against the 98.51 kHz that the changed plan quoted.
+     - major
+     - The ramp's MIM units were resized to 25.9 um after the extracted core showed the same shift, and the results below come from that tree.
+     - osc bench (main_typical), trim bench
+   * - R5. The hold still follows VDD at ss, -40 C
+     - The RC part of the hold is 286.5 ns at 1.62 V and 276.1 ns at 1.98 V, so the frequency moves 0.35% from 1.62 to 1.98 V. Every other corner stays within 0.08%.
+     - minor
+     - Listed (supply-cold). A threshold from a resistive divider would track VDD at that corner too.
+     - drift bench
+   * - R6. The shaper draws current while disabled
+     - With EN low the hold node is parked at VDD while MN5 and RH pull it down: 1.0 uA at tt and 2.46 uA at ff, 105 C, 1.98 V, which is the whole disabled current of the macro.
+     - minor
+     - Not mended in this change. Gating MN5 with EN removes it. No row of the specification covers the disabled current. Listed as pending.
+     - none yet
+   * - R7. dac_step_max margin
+     - 0.8856% at ss devices with low R and C, -40 C, 1.62 V against 0.9%.
+     - minor
+     - None needed now. The extracted string gives 0.882% at most at the three corners.
+     - dac bench, rdac_step_max
