@@ -67,7 +67,7 @@ C {lab_pin.sym} 20 370 0 0 {name=l_MN3_d lab=OUT}
 C {lab_pin.sym} -20 400 0 0 {name=l_MN3_g lab=x}
 C {lab_pin.sym} 20 430 0 0 {name=l_MN3_s lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l_MN3_b lab=VSS}
-T {x sits near the tail once the ramp is emptied, so it still sinks several uA and OUT falls at once} 60 440 0 0 0.2 0.2 {}
+T {after a discharge x returns only as the tail recovers, so OUT stays high 24 to 85 ns at tt from -40 to 105 C} 60 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 400 0 0 {name=ML1 model=pfet_01v8_lvt spiceprefix=X W=20 L=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 440 430 0 0 {name=l_ML1_d lab=out_m}
 C {lab_pin.sym} 400 400 0 0 {name=l_ML1_g lab=VBP}

@@ -52,7 +52,7 @@ C {lab_pin.sym} 860 230 0 0 {name=l_MP5_d lab=hold}
 C {lab_pin.sym} 820 200 0 0 {name=l_MP5_g lab=outb}
 C {lab_pin.sym} 860 170 0 0 {name=l_MP5_s lab=VDD}
 C {lab_pin.sym} 860 200 0 0 {name=l_MP5_b lab=VDD}
-T {fills CH to VDD within 2 ns of the comparator's 10 ns high time at ss, 1.62 V} 900 240 0 0 0.2 0.2 {}
+T {fills CH to VDD within a few ns while the comparator is high} 900 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 200 0 0 {name=MN5 model=nfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1280 170 0 0 {name=l_MN5_d lab=hold}
 C {lab_pin.sym} 1240 200 0 0 {name=l_MN5_g lab=outb}
