@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .measure import MeasureError, drift
+from .measure import MeasureError, drift, supply_span
 from .ngspice import SimulationError, figure, figures, run
 
 TEMPERATURES = (-40, 27, 105)
@@ -129,7 +129,7 @@ def trimmed_code(log):
 
 
 def measure_drift(environ, root):
-    """(code, {(temperature, supply): kHz}, Drift) for the cells and corner that the environment names."""
+    """(code, {(temperature, supply): kHz}, Drift, SupplySpan) for the cells and corner that the environment names."""
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not environ.get(name)]
     if missing:
         raise DeckError(f"{', '.join(missing)} not set")
@@ -164,13 +164,13 @@ def measure_drift(environ, root):
         raise SimulationError("; ".join(failures))
     frequencies = {point: future.result() for point, future in zip(points, futures)}
 
-    result = drift([(*point, value) for point, value in frequencies.items()], REFERENCE)
-    return code, frequencies, result
+    points = [(*point, value) for point, value in frequencies.items()]
+    return code, frequencies, drift(points, REFERENCE), supply_span(points, REFERENCE[1])
 
 
 def main():
     try:
-        code, frequencies, result = measure_drift(os.environ, Path.cwd())
+        code, frequencies, result, span = measure_drift(os.environ, Path.cwd())
     except (DeckError, SimulationError, MeasureError, OSError) as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1
@@ -178,6 +178,8 @@ def main():
     print(f"code = {code}")
     print(f"max_pct = {result.highest:.4f}")
     print(f"min_pct = {result.lowest:.4f}")
+    print(f"supply_span_pct = {span.percent:.4f}")
+    print(f"supply_span_temp = {span.temperature:g}")
     for (temperature, supply), value in frequencies.items():
         print(f"f_{tag(temperature)}_{tag(supply)}_khz = {value:.4f}")
     return 0

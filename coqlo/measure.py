@@ -129,3 +129,33 @@ def drift(points, reference=REFERENCE):
     highest = max(percent, key=percent.get)
     lowest = min(percent, key=percent.get)
     return Drift(base, percent, percent[highest], highest, percent[lowest], lowest)
+
+
+@dataclass(frozen=True)
+class SupplySpan:
+    """Widest spread of frequency over supply at one temperature, in percent of the nominal-supply value."""
+
+    percent: float
+    temperature: float
+
+
+def supply_span(points, nominal=REFERENCE[1]):
+    """The temperature at which the supply moves the frequency most, and by how much."""
+    table = {}
+    for point in points:
+        temperature, supply, value = _point(point)
+        if supply in table.setdefault(temperature, {}):
+            raise MeasureError(f"two points at {temperature:g} C and {supply:g} V")
+        table[temperature][supply] = value
+    if not table:
+        raise MeasureError("no points")
+
+    spans = {}
+    for temperature, row in table.items():
+        at_nominal = [supply for supply in row if math.isclose(supply, nominal, abs_tol=1e-6)]
+        if len(row) < 2 or not at_nominal:
+            raise MeasureError(f"at {temperature:g} C the points need {nominal:g} V and another supply")
+        values = list(row.values())
+        spans[temperature] = 100.0 * (max(values) - min(values)) / row[at_nominal[0]]
+    widest = max(spans, key=spans.get)
+    return SupplySpan(spans[widest], widest)

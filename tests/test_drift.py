@@ -49,17 +49,21 @@ def test_command_prints_code_drift_and_points(tmp_path):
     assert printed["code"] == "40"
     assert float(printed["max_pct"]) == pytest.approx(1.14, abs=1e-4)
     assert float(printed["min_pct"]) == pytest.approx(-1.03, abs=1e-4)
+    # 0.36 V at 2 %/V of 104 kHz, over the lowest 1.8 V value, at -40 C
+    assert float(printed["supply_span_pct"]) == pytest.approx(72 / (100 - 0.67), abs=1e-4)
+    assert printed["supply_span_temp"] == "-40"
     for (temperature, supply), value in EXPECTED.items():
         assert float(printed[f"f_{drift.tag(temperature)}_{drift.tag(supply)}_khz"]) == pytest.approx(value, abs=1e-4)
-    assert len(printed) == 3 + len(EXPECTED)
+    assert len(printed) == 5 + len(EXPECTED)
 
 
 def test_every_run_has_its_own_folder_and_conditions(tmp_path):
-    code, frequencies, result = drift.measure_drift(environment(tmp_path), ROOT)
+    code, frequencies, result, span = drift.measure_drift(environment(tmp_path), ROOT)
     assert code == 40
     assert frequencies == pytest.approx(EXPECTED, abs=1e-9)
     assert result.highest_at == (105, 1.98)
     assert result.lowest_at == (-40, 1.62)
+    assert span.temperature == -40
 
     trim = (tmp_path / "trim" / "deck.sp").read_text()
     assert ".temp 27\n" in (tmp_path / "trim" / "header.spice").read_text()
@@ -92,7 +96,7 @@ def test_bad_job_count_fails(tmp_path, jobs):
 
 
 def test_one_job_gives_the_same_points(tmp_path):
-    _, frequencies, _ = drift.measure_drift(environment(tmp_path, COQLO_JOBS="1"), ROOT)
+    _, frequencies, _, _ = drift.measure_drift(environment(tmp_path, COQLO_JOBS="1"), ROOT)
     assert frequencies == pytest.approx(EXPECTED, abs=1e-9)
 
 
@@ -123,7 +127,7 @@ def test_netlist_without_cells_fails(tmp_path):
 def test_netlist_is_simulated(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text((CASES / "drift_cells.spice").read_text().replace("R2 mid 0 10k", "R2 mid 0 30k"))
-    code, frequencies, _ = drift.measure_drift(environment(tmp_path / "runs", SIGNOFF_NETLIST=str(path)), ROOT)
+    code, frequencies, _, _ = drift.measure_drift(environment(tmp_path / "runs", SIGNOFF_NETLIST=str(path)), ROOT)
     assert code == 60
     assert frequencies[27, 1.8] == pytest.approx(1.5 * 114)
 

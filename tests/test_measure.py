@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from coqlo.measure import MeasureError, crossings, drift, duty_cycle, frequency, period
+from coqlo.measure import MeasureError, crossings, drift, duty_cycle, frequency, period, supply_span
 
 HIGH = 1.8
 RAMP = 10e-9
@@ -150,3 +150,35 @@ def test_drift_reference_can_be_moved():
 def test_bad_drift_points_fail(points, message):
     with pytest.raises(MeasureError, match=message):
         drift(points)
+
+
+# Supply span
+
+SPAN_POINTS = [(-40, 1.62, 99.0), (-40, 1.8, 100.0), (-40, 1.98, 100.2),
+               (27, 1.62, 100.1), (27, 1.8, 100.0), (27, 1.98, 99.9)]
+
+
+@pytest.mark.parametrize("order", [range(6), reversed(range(6)), [3, 0, 5, 1, 4, 2]])
+def test_supply_span_is_the_widest_temperature(order):
+    result = supply_span([SPAN_POINTS[index] for index in order])
+    assert result.percent == pytest.approx(1.2)
+    assert result.temperature == -40
+
+
+def test_supply_span_is_taken_from_the_nominal_supply():
+    result = supply_span([(105, 1.62, 49.0), (105, 1.8, 50.0)])
+    assert result.percent == pytest.approx(2.0)
+    assert result.temperature == 105
+
+
+@pytest.mark.parametrize("points, message", [
+    ([(27, 1.62, 100.0), (27, 1.98, 101.0)], "1.8 V"),
+    ([(27, 1.8, 100.0)], "another supply"),
+    ([(27, 1.8, 100.0), (27, 1.8, 100.5)], "two points"),
+    ([(27, 1.8, 100.0), (27, 1.62, "slow")], "not a"),
+    ([(27, 1.8, 100.0), (27, 1.62, math.inf)], "NaN"),
+    ([], "no points"),
+])
+def test_bad_supply_points_fail(points, message):
+    with pytest.raises(MeasureError, match=message):
+        supply_span(points)
