@@ -30,6 +30,25 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# rect on the 1 nm grid
+proc paint_box {layer x1 y1 x2 y2} {
+    rect $layer {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3f $v}]
+}
+
+# Square pads round a cut, so the via meets its surround rules on its own.
+# A cell drawn about an origin of its own passes its painting proc.
+proc via_pads {cut x y {painter paint_box}} {
+    lassign [dict get {
+        via1 {metal1 0.32 metal2 0.32 0.26}
+        via2 {metal2 0.37 metal3 0.40 0.28}
+        via3 {metal3 0.38 metal4 0.40 0.32}
+    } $cut] lower lower_size upper upper_size cut_size
+    foreach {layer size} [list $lower $lower_size $upper $upper_size $cut $cut_size] {
+        set h [expr {$size / 2.0}]
+        $painter $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+}
+
 # A port label on metal, in the top cell, in the schematic's port order.
 proc pin {name layer x1 y1 x2 y2 index} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -58,31 +77,14 @@ proc write_cell {name} {
 
 # coqlo_ota: 1:32 pair array, cascodes, mirror load, start-up switch and MIM caps
 
-proc ota_paint {layer x1 y1 x2 y2} {
-    rect $layer {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3f $v}]
-}
-
-# Square pads round a cut, so the via meets its surround rules on its own.
-proc ota_via {cut x y} {
-    lassign [dict get {
-        via1 {metal1 0.32 metal2 0.32 0.26}
-        via2 {metal2 0.37 metal3 0.40 0.28}
-        via3 {metal3 0.38 metal4 0.40 0.32}
-    } $cut] lower lower_size upper upper_size cut_size
-    foreach {layer size} [list $lower $lower_size $upper $upper_size $cut $cut_size] {
-        set h [expr {$size / 2.0}]
-        ota_paint $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    }
-}
-
 # Substrate tap strip 0.5 um wide, with contacts and metal1 along its length.
 proc ota_tap {x1 y1 x2 y2} {
-    ota_paint psubdiff $x1 $y1 $x2 $y2
+    paint_box psubdiff $x1 $y1 $x2 $y2
     foreach {layer inset side} {psubdiffcont 0.13 0.165 locali 0.05 0.165 mcon 0.2 0.165 metal1 0.1 0.075} {
         if {$x2 - $x1 > $y2 - $y1} {
-            ota_paint $layer [expr {$x1 + $inset}] [expr {$y1 + $side}] [expr {$x2 - $inset}] [expr {$y2 - $side}]
+            paint_box $layer [expr {$x1 + $inset}] [expr {$y1 + $side}] [expr {$x2 - $inset}] [expr {$y2 - $side}]
         } else {
-            ota_paint $layer [expr {$x1 + $side}] [expr {$y1 + $inset}] [expr {$x2 - $side}] [expr {$y2 - $inset}]
+            paint_box $layer [expr {$x1 + $side}] [expr {$y1 + $inset}] [expr {$x2 - $side}] [expr {$y2 - $inset}]
         }
     }
 }
@@ -136,7 +138,7 @@ proc draw_coqlo_ota {} {
             ota_put nfet_01v8_lvt ota_unit_${i}_$j $x $y w 5 l 2 nf 1 guard 0
             if {$i == 0 || $j == 0 || $i == $columns - 1 || $j == $rows - 1} {
                 # dummy: gate, source and drain on the tap strip above
-                ota_paint metal1 [expr {$x - 1.26}] [expr {$y - 2.89}] [expr {$x + 1.26}] [expr {$y + 3.56}]
+                paint_box metal1 [expr {$x - 1.26}] [expr {$y - 2.89}] [expr {$x + 1.26}] [expr {$y + 3.56}]
                 continue
             }
             # drains face outwards and the centre column splits one each way,
@@ -144,13 +146,13 @@ proc draw_coqlo_ota {} {
             set side [expr {$i < $centre || ($i == $centre && $j <= $fb_row) ? -1 : 1}]
             set drain_x [expr {$x + $side * 1.145}]
             set source_x [expr {$x - $side * 1.145}]
-            ota_via via1 $source_x [expr {$y + $tail_dy}]
+            via_pads via1 $source_x [expr {$y + $tail_dy}]
             if {$i == $centre && $j == $fb_row} {
-                ota_via via1 $drain_x [expr {$y + $done_dy}]
-                ota_via via1 $x [expr {$y - $gate_dy}]
+                via_pads via1 $drain_x [expr {$y + $done_dy}]
+                via_pads via1 $x [expr {$y - $gate_dy}]
             } else {
-                ota_via via1 $drain_x [expr {$y + $dwide_dy}]
-                ota_via via1 $x [expr {$y + $gate_dy}]
+                via_pads via1 $drain_x [expr {$y + $dwide_dy}]
+                via_pads via1 $x [expr {$y + $gate_dy}]
             }
         }
     }
@@ -160,30 +162,30 @@ proc draw_coqlo_ota {} {
         set y $ys($j)
         foreach {net dy half} [list gate $gate_dy 0.2 tail $tail_dy 0.25 dwide $dwide_dy 0.25] {
             set bus_y [expr {$y + $dy}]
-            ota_paint metal2 $bus_x1 [expr {$bus_y - $half}] $bus_x2 [expr {$bus_y + $half}]
-            ota_via via2 [dict get $trunk_left $net] $bus_y
-            ota_via via2 [dict get $trunk_right $net] $bus_y
+            paint_box metal2 $bus_x1 [expr {$bus_y - $half}] $bus_x2 [expr {$bus_y + $half}]
+            via_pads via2 [dict get $trunk_left $net] $bus_y
+            via_pads via2 [dict get $trunk_right $net] $bus_y
         }
     }
     set trunk_y1 [expr {$ys(1) + $dwide_dy - 0.25}]
     set trunk_y2 [expr {$ys(3) + $gate_dy + 0.2}]
     foreach trunks [list $trunk_left $trunk_right] {
         dict for {net x} $trunks {
-            ota_paint metal3 [expr {$x - 0.25}] $trunk_y1 [expr {$x + 0.25}] $trunk_y2
+            paint_box metal3 [expr {$x - 0.25}] $trunk_y1 [expr {$x + 0.25}] $trunk_y2
         }
     }
 
     # FB gate down to the bottom edge, done drain up to the channel
     set xc $xs($centre)
     set yc $ys($fb_row)
-    ota_paint metal2 [expr {$xc - 0.185}] [expr {$yc - 3.635}] [expr {$xc + 0.185}] [expr {$yc - 2.615}]
-    ota_via via2 $xc [expr {$yc - 3.45}]
-    ota_paint metal3 [expr {$xc - 0.25}] 0 [expr {$xc + 0.25}] [expr {$yc - 3.25}]
+    paint_box metal2 [expr {$xc - 0.185}] [expr {$yc - 3.635}] [expr {$xc + 0.185}] [expr {$yc - 2.615}]
+    via_pads via2 $xc [expr {$yc - 3.45}]
+    paint_box metal3 [expr {$xc - 0.25}] 0 [expr {$xc + 0.25}] [expr {$yc - 3.25}]
     set channel_y [expr {$height + 0.25}]
-    ota_paint metal2 [expr {$xc - 1.345}] [expr {$yc + $done_dy - 0.25}] [expr {$xc + 0.25}] [expr {$yc + $done_dy + 0.25}]
-    ota_via via2 $xc [expr {$yc + $done_dy}]
-    ota_paint metal3 [expr {$xc - 0.25}] [expr {$yc + $done_dy - 0.25}] [expr {$xc + 0.25}] [expr {$channel_y + 0.25}]
-    ota_via via2 $xc $channel_y
+    paint_box metal2 [expr {$xc - 1.345}] [expr {$yc + $done_dy - 0.25}] [expr {$xc + 0.25}] [expr {$yc + $done_dy + 0.25}]
+    via_pads via2 $xc [expr {$yc + $done_dy}]
+    paint_box metal3 [expr {$xc - 0.25}] [expr {$yc + $done_dy - 0.25}] [expr {$xc + 0.25}] [expr {$channel_y + 0.25}]
+    via_pads via2 $xc $channel_y
 
     # cascodes, tail and start-up switch on the right, the load pair above the
     # array's channel; the offsets below are the generators' stripe and pad
@@ -213,76 +215,76 @@ proc draw_coqlo_ota {} {
     ota_put pfet_01v8_lvt ota_mload $xp $yload w $lw l $ll nf 2 botc 0 viagb 100 viagt 100
 
     # tail and dwide from the row buses
-    ota_paint metal2 $bus_x2 [expr {$ys(1) + $tail_dy - 0.25}] [expr {$xt - 1.945}] [expr {$ys(1) + $tail_dy + 0.25}]
-    ota_via via1 [expr {$xt - 2.145}] [expr {$ys(1) + $tail_dy}]
-    ota_paint metal2 $bus_x2 [expr {$ys(3) + $dwide_dy - 0.25}] [expr {$xw - 0.445}] [expr {$ys(3) + $dwide_dy + 0.25}]
-    ota_via via1 [expr {$xw - 0.645}] [expr {$ys(3) + $dwide_dy}]
+    paint_box metal2 $bus_x2 [expr {$ys(1) + $tail_dy - 0.25}] [expr {$xt - 1.945}] [expr {$ys(1) + $tail_dy + 0.25}]
+    via_pads via1 [expr {$xt - 2.145}] [expr {$ys(1) + $tail_dy}]
+    paint_box metal2 $bus_x2 [expr {$ys(3) + $dwide_dy - 0.25}] [expr {$xw - 0.445}] [expr {$ys(3) + $dwide_dy + 0.25}]
+    via_pads via1 [expr {$xw - 0.645}] [expr {$ys(3) + $dwide_dy}]
 
     # done down to Mcone's source
     set done_x [expr {$xo + 0.645}]
-    ota_paint metal2 [expr {$xc - 0.25}] [expr {$channel_y - 0.25}] [expr {$done_x + 0.25}] [expr {$channel_y + 0.25}]
-    ota_via via2 $done_x $channel_y
-    ota_paint metal3 [expr {$done_x - 0.25}] [expr {$ycas + 0.9}] [expr {$done_x + 0.25}] [expr {$channel_y + 0.25}]
-    ota_via via2 $done_x [expr {$ycas + 1.1}]
-    ota_paint metal2 [expr {$done_x - 0.185}] [expr {$ycas - 0.285}] [expr {$done_x + 0.185}] [expr {$ycas + 1.285}]
-    ota_via via1 $done_x [expr {$ycas - 0.1}]
+    paint_box metal2 [expr {$xc - 0.25}] [expr {$channel_y - 0.25}] [expr {$done_x + 0.25}] [expr {$channel_y + 0.25}]
+    via_pads via2 $done_x $channel_y
+    paint_box metal3 [expr {$done_x - 0.25}] [expr {$ycas + 0.9}] [expr {$done_x + 0.25}] [expr {$channel_y + 0.25}]
+    via_pads via2 $done_x [expr {$ycas + 1.1}]
+    paint_box metal2 [expr {$done_x - 0.185}] [expr {$ycas - 0.285}] [expr {$done_x + 0.185}] [expr {$ycas + 1.285}]
+    via_pads via1 $done_x [expr {$ycas - 0.1}]
 
     # VREF12 on the cascode gates and the start-up source
     set vref12_y [expr {$ycas - 2.775}]
-    ota_via via1 $xw $vref12_y
-    ota_via via1 $xo $vref12_y
-    ota_paint metal2 [expr {$xw - 0.2}] [expr {$vref12_y - 0.2}] $edge [expr {$vref12_y + 0.2}]
+    via_pads via1 $xw $vref12_y
+    via_pads via1 $xo $vref12_y
+    paint_box metal2 [expr {$xw - 0.2}] [expr {$vref12_y - 0.2}] $edge [expr {$vref12_y + 0.2}]
     set pre_right [expr {$xs_pre + 0.395}]
-    ota_via via1 $pre_right $ypre
-    ota_paint metal2 [expr {$pre_right - 0.2}] [expr {$vref12_y - 0.2}] [expr {$pre_right + 0.2}] [expr {$ypre + 0.16}]
+    via_pads via1 $pre_right $ypre
+    paint_box metal2 [expr {$pre_right - 0.2}] [expr {$vref12_y - 0.2}] [expr {$pre_right + 0.2}] [expr {$ypre + 0.16}]
 
     # mir: cascode drain, over the channel in metal3, load drain and both gates
     set mir_x [expr {$xr - 4.29}]
     set mir_up [expr {$height - 1.1}]
     set mir_load [expr {$xp - $load_stripe}]
-    ota_via via1 $mir_x [expr {$ycas + 2.2}]
-    ota_paint metal2 [expr {$mir_x - 0.2}] [expr {$ycas + 2.04}] [expr {$mir_x + 0.2}] $mir_up
-    ota_via via2 $mir_x $mir_up
-    ota_paint metal3 [expr {$mir_x - 0.25}] [expr {$mir_up - 0.2}] [expr {$mir_x + 0.25}] [expr {$load_row + 0.2}]
-    ota_via via2 $mir_x $load_row
-    ota_paint metal2 [expr {$mir_load - 0.16}] [expr {$load_row - 0.16}] $mir_x [expr {$load_row + 0.16}]
-    ota_via via1 $mir_load $load_row
-    ota_paint metal1 [expr {$xp - 0.2}] [expr {$yload + $lw / 2.0 + 0.025}] [expr {$xp + 0.2}] [expr {$yload + $lw / 2.0 + 0.255}]
-    ota_paint metal1 [expr {$mir_load - 0.115}] [expr {$yload + $lw / 2.0 - 0.3}] [expr {$mir_load + 0.39}] [expr {$yload + $lw / 2.0 + 0.255}]
+    via_pads via1 $mir_x [expr {$ycas + 2.2}]
+    paint_box metal2 [expr {$mir_x - 0.2}] [expr {$ycas + 2.04}] [expr {$mir_x + 0.2}] $mir_up
+    via_pads via2 $mir_x $mir_up
+    paint_box metal3 [expr {$mir_x - 0.25}] [expr {$mir_up - 0.2}] [expr {$mir_x + 0.25}] [expr {$load_row + 0.2}]
+    via_pads via2 $mir_x $load_row
+    paint_box metal2 [expr {$mir_load - 0.16}] [expr {$load_row - 0.16}] $mir_x [expr {$load_row + 0.16}]
+    via_pads via1 $mir_load $load_row
+    paint_box metal1 [expr {$xp - 0.2}] [expr {$yload + $lw / 2.0 + 0.025}] [expr {$xp + 0.2}] [expr {$yload + $lw / 2.0 + 0.255}]
+    paint_box metal1 [expr {$mir_load - 0.115}] [expr {$yload + $lw / 2.0 - 0.3}] [expr {$mir_load + 0.39}] [expr {$yload + $lw / 2.0 + 0.255}]
 
     # OUT: cascode drain, start-up drain, load drain, then up to Ccomp
     set out_x [expr {$xr + 4.29}]
     set out_up [expr {$xs_pre - 1.115}]
     set out_load [expr {$xp + $load_stripe}]
-    ota_via via1 $out_x [expr {$ycas + 2.2}]
-    ota_paint metal2 [expr {$out_x - 0.2}] [expr {$ycas + 2.04}] [expr {$out_x + 0.2}] [expr {$ypre + 0.2}]
-    ota_via via1 [expr {$xs_pre - 0.395}] $ypre
-    ota_paint metal2 [expr {$out_x - 0.2}] [expr {$ypre - 0.2}] [expr {$xs_pre - 0.195}] [expr {$ypre + 0.2}]
-    ota_via via2 $out_up $ypre
-    ota_paint metal3 [expr {$out_up - 0.25}] [expr {$ypre - 0.2}] [expr {$out_up + 0.25}] [expr {$load_row + 0.2}]
-    ota_via via3 $out_up [expr {$channel_y + 1.15}]
-    ota_via via2 $out_up $load_row
-    ota_paint metal2 $out_up [expr {$load_row - 0.16}] [expr {$out_load + 0.16}] [expr {$load_row + 0.16}]
-    ota_via via1 $out_load $load_row
+    via_pads via1 $out_x [expr {$ycas + 2.2}]
+    paint_box metal2 [expr {$out_x - 0.2}] [expr {$ycas + 2.04}] [expr {$out_x + 0.2}] [expr {$ypre + 0.2}]
+    via_pads via1 [expr {$xs_pre - 0.395}] $ypre
+    paint_box metal2 [expr {$out_x - 0.2}] [expr {$ypre - 0.2}] [expr {$xs_pre - 0.195}] [expr {$ypre + 0.2}]
+    via_pads via2 $out_up $ypre
+    paint_box metal3 [expr {$out_up - 0.25}] [expr {$ypre - 0.2}] [expr {$out_up + 0.25}] [expr {$load_row + 0.2}]
+    via_pads via3 $out_up [expr {$channel_y + 1.15}]
+    via_pads via2 $out_up $load_row
+    paint_box metal2 $out_up [expr {$load_row - 0.16}] [expr {$out_load + 0.16}] [expr {$load_row + 0.16}]
+    via_pads via1 $out_load $load_row
 
     # VDD: load source, both well rings and a riser at the right edge
     set vdd_y [expr {$ypre + 2.54}]
-    ota_paint metal1 [expr {$xp - 0.115}] [expr {$yload - $lw / 2.0 - 0.6}] [expr {$xp + 0.115}] [expr {$yload - $lw / 2.0 - 0.18}]
-    ota_paint metal1 [expr {$xs_pre - 0.3}] $vdd_y $edge [expr {$vdd_y + 0.5}]
-    ota_paint metal1 [expr {$xs_pre - 0.3}] [expr {$ypre + 1.215}] [expr {$xs_pre + 0.3}] [expr {$vdd_y + 0.06}]
-    ota_paint metal1 [expr {$edge - 0.5}] $vdd_y $edge [expr {$yload - $lw / 2.0 - 0.54}]
-    ota_paint metal1 [expr {$xp + $ll + 0.8}] [expr {$yload - $lw / 2.0 - 0.77}] $edge [expr {$yload - $lw / 2.0 - 0.54}]
+    paint_box metal1 [expr {$xp - 0.115}] [expr {$yload - $lw / 2.0 - 0.6}] [expr {$xp + 0.115}] [expr {$yload - $lw / 2.0 - 0.18}]
+    paint_box metal1 [expr {$xs_pre - 0.3}] $vdd_y $edge [expr {$vdd_y + 0.5}]
+    paint_box metal1 [expr {$xs_pre - 0.3}] [expr {$ypre + 1.215}] [expr {$xs_pre + 0.3}] [expr {$vdd_y + 0.06}]
+    paint_box metal1 [expr {$edge - 0.5}] $vdd_y $edge [expr {$yload - $lw / 2.0 - 0.54}]
+    paint_box metal1 [expr {$xp + $ll + 0.8}] [expr {$yload - $lw / 2.0 - 0.77}] $edge [expr {$yload - $lw / 2.0 - 0.54}]
 
     # VSS: tail source and the cascode and tail rings to the array ring
-    ota_paint metal1 [expr {$xt + 2.03}] [expr {$ytail - 1.6}] [expr {$xt + 2.26}] [expr {$ytail - 1.155}]
-    ota_paint metal1 [expr {$width - 0.5}] [expr {$ytail - 1.745}] [expr {$xt - 2.5}] [expr {$ytail - 1.515}]
-    ota_paint metal1 [expr {$width - 0.5}] [expr {$ycas - 3.4}] [expr {$xo + 1.0}] [expr {$ycas - 3.17}]
+    paint_box metal1 [expr {$xt + 2.03}] [expr {$ytail - 1.6}] [expr {$xt + 2.26}] [expr {$ytail - 1.155}]
+    paint_box metal1 [expr {$width - 0.5}] [expr {$ytail - 1.745}] [expr {$xt - 2.5}] [expr {$ytail - 1.515}]
+    paint_box metal1 [expr {$width - 0.5}] [expr {$ycas - 3.4}] [expr {$xo + 1.0}] [expr {$ycas - 3.17}]
 
     # VBN and EN gates
-    ota_via via1 $xt [expr {$ytail + 1.12}]
-    ota_paint metal2 [expr {$xt - 0.2}] [expr {$ytail + 0.92}] $edge [expr {$ytail + 1.32}]
-    ota_via via1 $xs_pre [expr {$ypre + 0.82}]
-    ota_paint metal2 [expr {$xs_pre - 0.2}] [expr {$ypre + 0.62}] $edge [expr {$ypre + 1.02}]
+    via_pads via1 $xt [expr {$ytail + 1.12}]
+    paint_box metal2 [expr {$xt - 0.2}] [expr {$ytail + 0.92}] $edge [expr {$ytail + 1.32}]
+    via_pads via1 $xs_pre [expr {$ypre + 0.82}]
+    paint_box metal2 [expr {$xs_pre - 0.2}] [expr {$ypre + 0.62}] $edge [expr {$ypre + 1.02}]
 
     # MIM caps, Cref over the array and Ccomp over the load, bottom plates
     # abutting on VSS. The gap keeps capm 1.34 um from the channel's own
@@ -294,27 +296,27 @@ proc draw_coqlo_ota {} {
     ota_put cap_mim_m3_1 ota_cref $cref_x [expr {$cap_y + 15.2}] w 30 l 30
     ota_put cap_mim_m3_1 ota_ccomp $ccomp_x [expr {$ccomp_y + 10.2}] w 20 l 20
     set vss_x 10.0
-    ota_via via1 $vss_x [expr {$height - 0.25}]
-    ota_paint metal2 [expr {$vss_x - 0.185}] [expr {$height - 0.41}] [expr {$vss_x + 0.185}] [expr {$height + 0.8}]
-    ota_via via2 $vss_x [expr {$height + 0.6}]
-    ota_paint metal3 [expr {$vss_x - 0.25}] [expr {$height + 0.4}] [expr {$vss_x + 0.25}] $cap_y
+    via_pads via1 $vss_x [expr {$height - 0.25}]
+    paint_box metal2 [expr {$vss_x - 0.185}] [expr {$height - 0.41}] [expr {$vss_x + 0.185}] [expr {$height + 0.8}]
+    via_pads via2 $vss_x [expr {$height + 0.6}]
+    paint_box metal3 [expr {$vss_x - 0.25}] [expr {$height + 0.4}] [expr {$vss_x + 0.25}] $cap_y
 
     # VREF06 trunk up to Cref's top plate
     set vref06_x [dict get $trunk_left gate]
-    ota_paint metal3 [expr {$vref06_x - 0.25}] $trunk_y2 [expr {$vref06_x + 0.25}] [expr {$channel_y + 1.35}]
-    ota_via via3 $vref06_x [expr {$channel_y + 1.15}]
-    ota_paint metal4 [expr {$vref06_x - 0.2}] [expr {$channel_y + 0.95}] [expr {$vref06_x + 0.2}] [expr {$cap_y + 0.6}]
+    paint_box metal3 [expr {$vref06_x - 0.25}] $trunk_y2 [expr {$vref06_x + 0.25}] [expr {$channel_y + 1.35}]
+    via_pads via3 $vref06_x [expr {$channel_y + 1.15}]
+    paint_box metal4 [expr {$vref06_x - 0.2}] [expr {$channel_y + 0.95}] [expr {$vref06_x + 0.2}] [expr {$cap_y + 0.6}]
 
     # OUT over to Ccomp's top plate
     set plate_x [expr {$ccomp_x + 8.01}]
-    ota_paint metal4 $plate_x [expr {$channel_y + 0.95}] [expr {$out_up + 0.2}] [expr {$channel_y + 1.35}]
-    ota_paint metal4 $plate_x [expr {$channel_y + 0.95}] [expr {$plate_x + 0.5}] [expr {$ccomp_y + 0.6}]
+    paint_box metal4 $plate_x [expr {$channel_y + 0.95}] [expr {$out_up + 0.2}] [expr {$channel_y + 1.35}]
+    paint_box metal4 $plate_x [expr {$channel_y + 0.95}] [expr {$plate_x + 0.5}] [expr {$ccomp_y + 0.6}]
 
     # ports
     set vref06_y [expr {$ys(2) + 3.56}]
-    ota_via via2 $vref06_x $vref06_y
-    ota_paint metal2 0 [expr {$vref06_y - 0.2}] $vref06_x [expr {$vref06_y + 0.2}]
-    ota_paint metal3 [expr {$out_up - 0.25}] [expr {$channel_y - 1.75}] $edge [expr {$channel_y - 1.25}]
+    via_pads via2 $vref06_x $vref06_y
+    paint_box metal2 0 [expr {$vref06_y - 0.2}] $vref06_x [expr {$vref06_y + 0.2}]
+    paint_box metal3 [expr {$out_up - 0.25}] [expr {$channel_y - 1.75}] $edge [expr {$channel_y - 1.25}]
     pin VDD metal1 [expr {$edge - 0.5}] $vdd_y $edge [expr {$vdd_y + 0.5}] 0
     pin VSS metal1 0.1 0.1 2.0 0.4 1
     pin EN metal2 [expr {$edge - 0.5}] [expr {$ypre + 0.62}] $edge [expr {$ypre + 1.02}] 2
@@ -343,12 +345,6 @@ proc rdac_lengths {netlist} {
     }
     close $file
     return [concat $segments $base]
-}
-
-proc rdac_via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc rdac_via2 {x y} {
@@ -399,13 +395,13 @@ proc rdac_inverter {name x dir nw pw l yn yp vss vdd} {
     # gate and input
     rect metal1 [expr {$x - 0.145}] [expr {$yn + $nw + 0.16}] [expr {$x + 0.145}] [expr {$yp - 0.205}]
     rect metal1 [expr {min($x, $input) - 0.16}] [expr {$yg - 0.16}] [expr {max($x, $input) + 0.16}] [expr {$yg + 0.16}]
-    rdac_via1 $input $yg
+    via_pads via1 $input $yg
 
     # output
     set ylow [expr {$yn + $nw / 2.0}]
     set yhigh [expr {$yp + $pw / 2.0}]
-    rdac_via1 $out $ylow
-    rdac_via1 $out $yhigh
+    via_pads via1 $out $ylow
+    via_pads via1 $out $yhigh
     rect metal2 [expr {$out - 0.16}] [expr {$ylow - 0.16}] [expr {$out + 0.16}] [expr {$yhigh + 0.16}]
 
     # sources
@@ -454,7 +450,7 @@ proc draw_coqlo_rdac {} {
             lappend vias [expr {$top - 0.5}] [expr {$top - 1.05}] [expr {$top - 1.6}]
         }
         foreach y $vias {
-            rdac_via1 $x $y
+            via_pads via1 $x $y
         }
         lappend xs $x
         lappend bottoms $bottom
@@ -506,12 +502,12 @@ proc draw_coqlo_rdac {} {
         rect metal1 [expr {$x - 0.15}] [expr {$top - 0.5}] [expr {$x + 0.15}] [expr {$yswitch - 0.1}]
         rect metal1 [expr {$x - 0.395}] [expr {$yswitch - 0.2}] [expr {$x + 0.395}] [expr {$yswitch + 0.45}]
         foreach side {-0.72 0.72} {
-            rdac_via1 [expr {$x + $side}] [expr {$yswitch + 4.75}]
+            via_pads via1 [expr {$x + $side}] [expr {$yswitch + 4.75}]
         }
         set yline [expr {$ybus + 0.7 * $line + 0.15}]
         rect metal2 [expr {$x - 0.88}] [expr {$yswitch + 4.59}] [expr {$x + 0.88}] [expr {$yswitch + 4.91}]
         rect metal2 [expr {$x - 0.15}] [expr {$yswitch + 4.6}] [expr {$x + 0.15}] $yline
-        rdac_via1 $x $yline
+        via_pads via1 $x $yline
     }
 
     # fine lines
@@ -539,26 +535,26 @@ proc draw_coqlo_rdac {} {
         set xg [expr {$x0 + 11.0}]
         rect metal1 [expr {$x0 - 0.645}] [expr {$yswitch + 5.16}] [expr {$x0 + 14.645}] [expr {$yswitch + 5.39}]
         rect metal1 [expr {$xg - 0.16}] [expr {$yswitch + 5.16}] [expr {$xg + 0.16}] [expr {$yswitch + 6.25}]
-        rdac_via1 $xg [expr {$yswitch + 6.05}]
+        via_pads via1 $xg [expr {$yswitch + 6.05}]
         rect metal2 [expr {$xg - 0.16}] [expr {$yswitch + 5.89}] [expr {$xg + 0.16}] [expr {$yn + 0.58}]
 
         # line switch: outer strips on line i, inner strips on FB
         set xm [expr {$x0 + 3.0}]
         rdac_switch Ml$i $xm $yn
         foreach side {-0.72 0.72} {
-            rdac_via1 [expr {$xm + $side}] [expr {$yn + 1.0}]
+            via_pads via1 [expr {$xm + $side}] [expr {$yn + 1.0}]
         }
         foreach side {-0.28 0.28} {
-            rdac_via1 [expr {$xm + $side}] [expr {$yn + 4.0}]
+            via_pads via1 [expr {$xm + $side}] [expr {$yn + 4.0}]
         }
         rect metal2 [expr {$xm - 0.88}] [expr {$yn + 0.84}] [expr {$xm + 0.88}] [expr {$yn + 1.16}]
         rect metal2 [expr {$xm - 0.44}] [expr {$yn + 3.84}] [expr {$xm + 0.44}] [expr {$yn + 4.16}]
         rdac_via2 $xm [expr {$yn + 4.0}]
         set yline [expr {$ybus + 0.7 * $i + 0.15}]
-        rdac_via1 $xm $yline
+        via_pads via1 $xm $yline
         rect metal2 [expr {$xm - 0.16}] $yline [expr {$xm + 0.16}] [expr {$yn + 1.0}]
         rect metal1 [expr {$xm - 0.16}] [expr {$yn + 5.16}] [expr {$xm + 0.16}] [expr {$yn + 5.75}]
-        rdac_via1 $xm [expr {$yn + 5.55}]
+        via_pads via1 $xm [expr {$yn + 5.55}]
 
         # fine buffer
         lassign [rdac_inverter Bf${i}1 [expr {$x0 + 7.0}] -1 0.42 0.84 0.15 $yn $yp $vss1 $vdd0] fine yg out1
@@ -593,19 +589,19 @@ proc draw_coqlo_rdac {} {
     rect metal3 [expr {[lindex $xs 1] + 1.8}] [expr {$yn + 3.8}] [expr {$xfb + 0.2}] [expr {$yn + 4.2}]
     rdac_via2 $xfb [expr {$yn + 4.0}]
     rdac_fet nfet_01v8_lvt Mfol $xfol $yfol 10 1
-    rdac_via1 [expr {$xfol - 0.645}] [expr {$yfol + 5.0}]
+    via_pads via1 [expr {$xfol - 0.645}] [expr {$yfol + 5.0}]
     rect metal2 [expr {$xfb - 0.16}] [expr {$yfol + 4.84}] [expr {$xfol - 0.485}] [expr {$yfol + 5.16}]
     rect metal2 [expr {$xfb - 0.16}] [expr {$yfol + 4.84}] [expr {$xfb + 0.16}] $ceiling
     pin FB metal2 [expr {$xfb - 0.16}] [expr {$ceiling - 0.6}] [expr {$xfb + 0.16}] $ceiling 6
 
     set xdrain [expr {$xfol + 1.6}]
-    rdac_via1 [expr {$xfol + 0.645}] [expr {$yfol + 7.0}]
+    via_pads via1 [expr {$xfol + 0.645}] [expr {$yfol + 7.0}]
     rect metal2 [expr {$xfol + 0.485}] [expr {$yfol + 6.84}] [expr {$xdrain + 0.16}] [expr {$yfol + 7.16}]
     rect metal2 [expr {$xdrain - 0.16}] [expr {$yfol + 6.84}] [expr {$xdrain + 0.16}] $ceiling
     pin DRAIN metal2 [expr {$xdrain - 0.16}] [expr {$ceiling - 0.6}] [expr {$xdrain + 0.16}] $ceiling 5
 
     rect metal1 [expr {$xfol - 0.16}] [expr {$yfol + 10.16}] [expr {$xfol + 0.16}] [expr {$yfol + 10.8}]
-    rdac_via1 $xfol [expr {$yfol + 10.6}]
+    via_pads via1 $xfol [expr {$yfol + 10.6}]
     rect metal2 [expr {$xfol - 0.16}] [expr {$yfol + 10.6}] [expr {$xfol + 0.16}] $ceiling
     pin GATE metal2 [expr {$xfol - 0.16}] [expr {$ceiling - 0.6}] [expr {$xfol + 0.16}] $ceiling 4
 
@@ -618,7 +614,7 @@ proc draw_coqlo_rdac {} {
     pin EN metal2 [expr {$input - 0.16}] [expr {$ceiling - 0.6}] [expr {$input + 0.16}] $ceiling 2
     lassign [rdac_inverter Mron_sw $xgate 1 0.42 1.0 0.5 $yn $yp $vss1 ""] input yg rongate vref
     rect metal2 [expr {$enable - 0.16}] [expr {$yg - 0.16}] [expr {$input + 0.16}] [expr {$yg + 0.16}]
-    rdac_via1 $vref [expr {$yp + 0.5}]
+    via_pads via1 $vref [expr {$yp + 0.5}]
     rect metal2 [expr {$vref - 0.16}] [expr {$yp + 0.5}] [expr {$vref + 0.16}] $ceiling
     pin VREF12 metal2 [expr {$vref - 0.16}] [expr {$ceiling - 0.6}] [expr {$vref + 0.16}] $ceiling 3
     rect nwell [expr {$xen - 0.8}] [expr {$yn + 1.6}] [expr {$xgate + 1.2}] [expr {$yn + 7.3}]
@@ -629,10 +625,10 @@ proc draw_coqlo_rdac {} {
 
     rdac_fet nfet_01v8 Mron $xron $yn 1.5 1
     rect metal1 [expr {$xron - 0.16}] [expr {$yn + 1.66}] [expr {$xron + 0.16}] [expr {$yn + 2.5}]
-    rdac_via1 $xron [expr {$yn + 2.3}]
+    via_pads via1 $xron [expr {$yn + 2.3}]
     rect metal2 [expr {$rongate - 0.16}] [expr {$yn + 2.14}] [expr {$xron + 0.16}] [expr {$yn + 2.46}]
     rect metal1 [expr {$xron - 0.76}] $vss1 [expr {$xron - 0.53}] [expr {$yn + 0.1}]
-    rdac_via1 [expr {$xron + 0.645}] [expr {$yn + 0.75}]
+    via_pads via1 [expr {$xron + 0.645}] [expr {$yn + 0.75}]
     rect metal2 [expr {$xron + 0.485}] [expr {$yn + 0.59}] [expr {$xbot + 0.3}] [expr {$yn + 0.91}]
 
     # supplies
@@ -641,22 +637,6 @@ proc draw_coqlo_rdac {} {
 }
 
 # coqlo_mirror: interdigitated main pair, cascodes stacked above, enable switch
-
-proc mirror_paint {layer x1 y1 x2 y2} {
-    rect $layer {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3f $v}]
-}
-
-# Square pads round a cut, so the via meets its surround rules on its own.
-proc mirror_via {cut x y} {
-    lassign [dict get {
-        via1 {metal1 0.32 metal2 0.32 0.26}
-        via2 {metal2 0.37 metal3 0.40 0.28}
-    } $cut] lower lower_size upper upper_size cut_size
-    foreach {layer size} [list $lower $lower_size $upper $upper_size $cut $cut_size] {
-        set h [expr {$size / 2.0}]
-        mirror_paint $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    }
-}
 
 # Tap ring 0.5 um wide with contacts and metal1 all round, outer edge given.
 proc mirror_ring {diff cont x1 y1 x2 y2} {
@@ -667,12 +647,12 @@ proc mirror_ring {diff cont x1 y1 x2 y2} {
         [list [expr {$x2 - 0.5}] $y1 $x2 $y2]]
     foreach side $sides {
         lassign $side a b c d
-        mirror_paint $diff $a $b $c $d
+        paint_box $diff $a $b $c $d
         foreach {layer inset edge} [list $cont 0.13 0.165 locali 0.05 0.165 mcon 0.2 0.165 metal1 0.1 0.075] {
             if {$c - $a > $d - $b} {
-                mirror_paint $layer [expr {$a + $inset}] [expr {$b + $edge}] [expr {$c - $inset}] [expr {$d - $edge}]
+                paint_box $layer [expr {$a + $inset}] [expr {$b + $edge}] [expr {$c - $inset}] [expr {$d - $edge}]
             } else {
-                mirror_paint $layer [expr {$a + $edge}] [expr {$b + $inset}] [expr {$c - $edge}] [expr {$d - $inset}]
+                paint_box $layer [expr {$a + $edge}] [expr {$b + $inset}] [expr {$c - $edge}] [expr {$d - $inset}]
             }
         }
     }
@@ -709,7 +689,7 @@ proc draw_coqlo_mirror {} {
 
     # substrate ring on VSS, n-well with its own tap ring on VDD
     mirror_ring psubdiff psubdiffcont 0 0 $width $height
-    mirror_paint nwell 1.1 1.1 [expr {$width - 1.1}] [expr {$height - 1.1}]
+    paint_box nwell 1.1 1.1 [expr {$width - 1.1}] [expr {$height - 1.1}]
     mirror_ring nsubdiff nsubdiffcont 1.4 1.4 [expr {$width - 1.4}] [expr {$height - 1.4}]
     set ring_x1 1.65
     set ring_x2 [expr {$width - 1.65}]
@@ -719,9 +699,9 @@ proc draw_coqlo_mirror {} {
     set out_y [expr {$yc + 2.0}]
     set xin_y [expr {$ym + 6.83}]
     set xout_y [expr {$ym + 7.63}]
-    mirror_paint metal2 $ring_x1 [expr {$ym - 0.5}] $ring_x2 [expr {$ym + 0.5}]
-    mirror_via via1 $ring_x1 $ym
-    mirror_via via1 $ring_x2 $ym
+    paint_box metal2 $ring_x1 [expr {$ym - 0.5}] $ring_x2 [expr {$ym + 0.5}]
+    via_pads via1 $ring_x1 $ym
+    via_pads via1 $ring_x2 $ym
 
     # main and cascode fingers
     for {set i 0} {$i < $columns} {incr i} {
@@ -735,59 +715,59 @@ proc draw_coqlo_mirror {} {
 
         # x_in or x_out: main drain up to cascode source
         set link [expr {$x + $main_stripe}]
-        mirror_paint metal1 [expr {$link - 0.115}] [expr {$ym + $stripe_end}] [expr {$link + 0.115}] [expr {$yc - $stripe_end}]
+        paint_box metal1 [expr {$link - 0.115}] [expr {$ym + $stripe_end}] [expr {$link + 0.115}] [expr {$yc - $stripe_end}]
 
         if {$role eq "dummy"} {
             # gate, source and drain of both fingers on VDD
-            mirror_paint metal1 [expr {$x - 6.51}] [expr {$ym - 6.505}] [expr {$x + 6.51}] [expr {$ym + $stripe_end}]
-            mirror_paint metal1 [expr {$xc - 1.26}] [expr {$yc - $stripe_end}] [expr {$xc + 1.26}] [expr {$yc + 6.505}]
-            mirror_via via1 $x $ym
+            paint_box metal1 [expr {$x - 6.51}] [expr {$ym - 6.505}] [expr {$x + 6.51}] [expr {$ym + $stripe_end}]
+            paint_box metal1 [expr {$xc - 1.26}] [expr {$yc - $stripe_end}] [expr {$xc + 1.26}] [expr {$yc + 6.505}]
+            via_pads via1 $x $ym
             continue
         }
-        mirror_via via1 [expr {$x - $main_stripe}] $ym
-        mirror_via via1 $link [expr {$role eq "in" ? $xin_y : $xout_y}]
-        mirror_via via1 [expr {$xc + $casc_stripe}] [expr {$role eq "in" ? $vbp_y : $out_y}]
+        via_pads via1 [expr {$x - $main_stripe}] $ym
+        via_pads via1 $link [expr {$role eq "in" ? $xin_y : $xout_y}]
+        via_pads via1 [expr {$xc + $casc_stripe}] [expr {$role eq "in" ? $vbp_y : $out_y}]
     }
 
     # x_in and x_out across the gap between the rows
     set first [expr {$x0 + $pitch}]
     set final [expr {$last - $pitch}]
-    mirror_paint metal2 [expr {$first + $main_stripe - 0.16}] [expr {$xin_y - 0.16}] [expr {$final + $main_stripe + 0.16}] [expr {$xin_y + 0.16}]
-    mirror_paint metal2 [expr {$first + $pitch + $main_stripe - 0.16}] [expr {$xout_y - 0.16}] [expr {$final - $pitch + $main_stripe + 0.16}] [expr {$xout_y + 0.16}]
+    paint_box metal2 [expr {$first + $main_stripe - 0.16}] [expr {$xin_y - 0.16}] [expr {$final + $main_stripe + 0.16}] [expr {$xin_y + 0.16}]
+    paint_box metal2 [expr {$first + $pitch + $main_stripe - 0.16}] [expr {$xout_y - 0.16}] [expr {$final - $pitch + $main_stripe + 0.16}] [expr {$xout_y + 0.16}]
 
     # gate buses: VBP under the main row, VBPC over the cascode row
-    mirror_paint metal1 [expr {$first - 6.23}] [expr {$ym + $main_gate - 0.115}] [expr {$final + 6.23}] [expr {$ym + $main_gate + 0.115}]
+    paint_box metal1 [expr {$first - 6.23}] [expr {$ym + $main_gate - 0.115}] [expr {$final + 6.23}] [expr {$ym + $main_gate + 0.115}]
     set vbpc_y [expr {$yc + $casc_gate}]
     set vbpc_x [expr {$first + $shift - 1.8}]
-    mirror_paint metal1 [expr {$vbpc_x - 0.2}] [expr {$vbpc_y - 0.115}] [expr {$final + $shift + 0.98}] [expr {$vbpc_y + 0.115}]
-    mirror_via via1 $vbpc_x $vbpc_y
-    mirror_paint metal2 0 [expr {$vbpc_y - 0.16}] $vbpc_x [expr {$vbpc_y + 0.16}]
+    paint_box metal1 [expr {$vbpc_x - 0.2}] [expr {$vbpc_y - 0.115}] [expr {$final + $shift + 0.98}] [expr {$vbpc_y + 0.115}]
+    via_pads via1 $vbpc_x $vbpc_y
+    paint_box metal2 0 [expr {$vbpc_y - 0.16}] $vbpc_x [expr {$vbpc_y + 0.16}]
 
     # VBP from its bus down to the main gates, on the row's axis of symmetry
     set axis [expr {($x0 + $last) / 2.0}]
     set gate_y [expr {$ym + $main_gate}]
-    mirror_via via2 $axis $vbp_y
-    mirror_paint metal3 [expr {$axis - 0.2}] [expr {$gate_y + 0.6}] [expr {$axis + 0.2}] [expr {$vbp_y + 0.2}]
-    mirror_via via2 $axis [expr {$gate_y + 0.8}]
-    mirror_paint metal2 [expr {$axis - 0.185}] [expr {$gate_y - 0.16}] [expr {$axis + 0.185}] [expr {$gate_y + 0.985}]
-    mirror_via via1 $axis $gate_y
+    via_pads via2 $axis $vbp_y
+    paint_box metal3 [expr {$axis - 0.2}] [expr {$gate_y + 0.6}] [expr {$axis + 0.2}] [expr {$vbp_y + 0.2}]
+    via_pads via2 $axis [expr {$gate_y + 0.8}]
+    paint_box metal2 [expr {$axis - 0.185}] [expr {$gate_y - 0.16}] [expr {$axis + 0.185}] [expr {$gate_y + 0.985}]
+    via_pads via1 $axis $gate_y
 
     # enable switch left of the cascode row: drain on VBP, source to the ring
     set xs 5.0
     set ys [expr {$vbp_y + 0.18}]
     place pfet_01v8 mirror_off [expr {$xs - 0.72}] [expr {$ys - 0.70}] w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
-    mirror_via via1 [expr {$xs + 0.395}] $vbp_y
-    mirror_paint metal1 $ring_x1 [expr {$vbp_y - 0.115}] [expr {$xs - 0.28}] [expr {$vbp_y + 0.115}]
+    via_pads via1 [expr {$xs + 0.395}] $vbp_y
+    paint_box metal1 $ring_x1 [expr {$vbp_y - 0.115}] [expr {$xs - 0.28}] [expr {$vbp_y + 0.115}]
     set en_y [expr {$ys + 0.95}]
-    mirror_paint metal1 [expr {$xs - 0.16}] [expr {$ys + 0.235}] [expr {$xs + 0.16}] [expr {$en_y + 0.16}]
-    mirror_via via1 $xs $en_y
-    mirror_paint metal2 0 [expr {$en_y - 0.16}] $xs [expr {$en_y + 0.16}]
+    paint_box metal1 [expr {$xs - 0.16}] [expr {$ys + 0.235}] [expr {$xs + 0.16}] [expr {$en_y + 0.16}]
+    via_pads via1 $xs $en_y
+    paint_box metal2 0 [expr {$en_y - 0.16}] $xs [expr {$en_y + 0.16}]
 
     # VBP and OUT buses out to the edges
     set vbp_end [expr {$final + $shift + $casc_stripe}]
     set out_start [expr {$first + $pitch + $shift + $casc_stripe}]
-    mirror_paint metal2 0 [expr {$vbp_y - 0.3}] [expr {$vbp_end + 0.16}] [expr {$vbp_y + 0.3}]
-    mirror_paint metal2 [expr {$out_start - 0.16}] [expr {$out_y - 0.3}] $width [expr {$out_y + 0.3}]
+    paint_box metal2 0 [expr {$vbp_y - 0.3}] [expr {$vbp_end + 0.16}] [expr {$vbp_y + 0.3}]
+    paint_box metal2 [expr {$out_start - 0.16}] [expr {$out_y - 0.3}] $width [expr {$out_y + 0.3}]
 
     # ports
     pin VDD metal1 1.5 [expr {$height - 1.825}] 3.5 [expr {$height - 1.475}] 0
@@ -826,16 +806,8 @@ proc comp_v {layer x y1 y2 {half 0.2}} {
     comp_paint $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-# Square pads round a cut, so the via meets its surround rules on its own.
 proc comp_via {cut x y} {
-    lassign [dict get {
-        via1 {metal1 0.32 metal2 0.32 0.26}
-        via2 {metal2 0.37 metal3 0.40 0.28}
-    } $cut] lower lower_size upper upper_size cut_size
-    foreach {layer size} [list $lower $lower_size $upper $upper_size $cut $cut_size] {
-        set h [expr {$size / 2.0}]
-        comp_paint $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    }
+    via_pads $cut $x $y comp_paint
 }
 
 # metal1 up to metal3 in one place
