@@ -130,7 +130,7 @@ The mends above changed the bias devices, the switch type, the OTA load, the mir
    * - R1. The comparator's release time is in the period
      - The RC timer starts when the comparator returns low. After the discharge the tail falls below MN3's trip point, so the comparator stays high for 24, 48 and 85 ns at -40, 27 and 105 C (tt), and 61 of the 70 ns that the dead time moves over temperature are this release. Worst drift on the schematic -1.20% (ss, 105 C, 1.62 V).
      - major
-     - Not mended in this change. The binding drift rows keep about 1.5% of margin with the core extracted. The fix is to start the timer when the comparator fires (a short precharge pulse from the firing edge), so the pulse lasts the hold alone while the hold is longer than the release. Listed as pending.
+     - Not mended in this change, which kept about 1.5% of margin on the binding drift rows with the core extracted. Mended afterwards by a latch that starts the hold when the comparator fires (see the review of the shaper change below).
      - drift bench
    * - R2. The trim range runs out at a crossing
      - ff devices with high R and C need about +33% of current at mid-code against +31% of string. Ss devices with low R and C keep about one code at the fast end. The dead time spreads from 205 to 371 ns over those crossings.
@@ -155,10 +155,56 @@ The mends above changed the bias devices, the switch type, the OTA load, the mir
    * - R6. The shaper draws current while disabled
      - With EN low the hold node is parked at VDD while MN5 and RH pull it down: 1.0 uA at tt and 2.46 uA at ff, 105 C, 1.98 V, which is the whole disabled current of the macro.
      - minor
-     - Not mended in this change. Gating MN5 with EN removes it. No row of the specification covers the disabled current. Listed as pending.
+     - Not mended in this change. Mended afterwards with the shaper change: a switch gated by EN opens RH while EN is low. No row of the specification covers the disabled current.
      - none yet
    * - R7. dac_step_max margin
      - 0.8856% at ss devices with low R and C, -40 C, 1.62 V against 0.9%.
      - minor
      - None needed now. The extracted string gives 0.882% at most at the three corners.
      - dac bench, rdac_step_max
+
+Review of the shaper change
+---------------------------
+
+Mending R1 and R6 changed the shaper: a latch set by the comparator and reset by the hold, with the hold timed from the firing edge. The changed plan was reviewed against the specification before it was built, by a reviewer who had no part in it. The review ran 20 whole-macro transients of its own netlist of the plan, with the extracted core cells and the hold capacitor at 10 x 10 um, at fixed codes (32 at tt, 59 at ss, 5 at ff). It did not run mismatch, the trim search or the startup bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1. The worst drift moves to cold and low supply
+     - Without the release, ss at -40 C and 1.62 V went from -0.23% to -0.58%, because the hold itself moved 16 ns between 1.62 and 1.98 V there.
+     - minor
+     - The cause was a discharge switch that followed VDD and an inverter threshold that fell with VDD (see the design failures). The switches moved to the ground end of RH and the inverter's NMOS to 2 um. At ss, -40 C the frequency now moves by 0.23% over 1.62 to 1.98 V (osc runs, schematic). Code 32 was restored with the ramp capacitor, as the review advised, with units of 26.05 um.
+     - drift bench (supply_span_pct)
+   * - S2. The frequency step is 0.68%, not 1%
+     - The latch and the reset path put about 15 ns back into the pulse.
+     - minor
+     - The ramp units were sized from runs: code 32 gives 100.0 kHz at tt on the schematic.
+     - osc bench (main_typical)
+   * - S3. The trim range shrinks slightly at ss
+     - At 27 C and 1.8 V the new shaper was 0.70% faster than the old at ff, 0.68% at tt and 0.42% at ss, so ss would lose about half a code at the slow end.
+     - minor
+     - After the final sizing, ss at code 58 is 0.34% slower and ff at code 5 is 0.21% faster than before (osc runs, schematic). The trim bench checks both ends.
+     - trim bench (trim_freq)
+   * - S4. The plan did not say which node drives the hold's switches
+     - If MP5 switched before the pulse had passed the NAND2's threshold, the refill would race the latch and could leave a runt on the discharge line, which the divider counts.
+     - minor
+     - MP5 and MN5 are driven by the pulse itself. A runt on the discharge line would toggle the divider and show as a short CLK_OUT half period.
+     - rows clock_min_half and startup_min_half
+   * - S5. Set dominance never comes into play, but the model needs the term
+     - The comparator's high time against the pulse was 94 against 202 ns at ff, 105 C, 1.98 V, and 69 against 175 ns with ss devices and low R and C at 105 C, 1.62 V.
+     - minor
+     - For the model: its hold term is the larger of the hold and the comparator's high time, and it prints the margin.
+     - model_agreement, not built
+   * - S6. Terms of the period that still move
+     - The charge time follows the current and the offset, the delay term holds the comparator, trigger and latch, and the hold follows RH's +510 ppm/K and the inverter's threshold.
+     - minor
+     - For the model: its hold term comes from a shaper run that includes the latch.
+     - model_agreement, not built
+

@@ -11,20 +11,20 @@ C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=EN}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=DIS}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=RAMP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cu1 model=cap_mim_m3_1 spiceprefix=X W=25.9 L=25.9 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cu1 model=cap_mim_m3_1 spiceprefix=X W=26.05 L=26.05 MF=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l_Cu1_c0 lab=RAMP}
 C {lab_pin.sym} 0 30 0 0 {name=l_Cu1_c1 lab=VSS}
-T {five units of at most 30 um, 6.8 pF, places code 32 near 98.7 kHz with the comparator gate} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 0 0 {name=Cu2 model=cap_mim_m3_1 spiceprefix=X W=25.9 L=25.9 MF=1}
+T {five units of at most 30 um, 6.8 pF, places code 32 near 100 kHz on the schematic} 60 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 0 0 {name=Cu2 model=cap_mim_m3_1 spiceprefix=X W=26.05 L=26.05 MF=1}
 C {lab_pin.sym} 420 -30 0 0 {name=l_Cu2_c0 lab=RAMP}
 C {lab_pin.sym} 420 30 0 0 {name=l_Cu2_c1 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=Cu3 model=cap_mim_m3_1 spiceprefix=X W=25.9 L=25.9 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=Cu3 model=cap_mim_m3_1 spiceprefix=X W=26.05 L=26.05 MF=1}
 C {lab_pin.sym} 840 -30 0 0 {name=l_Cu3_c0 lab=RAMP}
 C {lab_pin.sym} 840 30 0 0 {name=l_Cu3_c1 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 0 0 0 {name=Cu4 model=cap_mim_m3_1 spiceprefix=X W=25.9 L=25.9 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 0 0 0 {name=Cu4 model=cap_mim_m3_1 spiceprefix=X W=26.05 L=26.05 MF=1}
 C {lab_pin.sym} 1260 -30 0 0 {name=l_Cu4_c0 lab=RAMP}
 C {lab_pin.sym} 1260 30 0 0 {name=l_Cu4_c1 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=Cu5 model=cap_mim_m3_1 spiceprefix=X W=25.9 L=25.9 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=Cu5 model=cap_mim_m3_1 spiceprefix=X W=26.05 L=26.05 MF=1}
 C {lab_pin.sym} 0 170 0 0 {name=l_Cu5_c0 lab=RAMP}
 C {lab_pin.sym} 0 230 0 0 {name=l_Cu5_c1 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 420 200 0 0 {name=Mdis model=nfet_01v8 spiceprefix=X W=6 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

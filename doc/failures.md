@@ -112,3 +112,19 @@ Seen: a second build of a drawn cell in the same folder wrote a 0-byte GDS while
 Cause: the script loaded the CELL.mag of the earlier run, which names generator cells that were never saved.
 
 Fix: the script deletes CELL.mag before it starts each cell, and the layout rule checks that every GDS is non-empty.
+
+## The comparator's release in the period
+
+Seen: the hold's timer started when the comparator returned low, and the comparator stays high 24, 48 and 85 ns after the discharge at -40, 27 and 105 C (tt). That release made most of the drift at 105 C (-1.00% at ss with the core extracted).
+
+Cause: the pulse was NAND(comparator, hold), so the pulse lasted the comparator's delay, its release and the RC hold in turn.
+
+Fix: a set-dominant latch makes the pulse. The comparator (or a low EN) sets it and the end of the hold resets it, and the hold is now filled while the pulse is low and discharged from its rising edge. At tt the pulse is 222, 212 and 201 ns at -40, 27 and 105 C, against 244, 268 and 313 ns before (osc runs on the schematic).
+
+## A switch that followed VDD
+
+Seen: with the latch in place the frequency moved 0.51% from 1.62 to 1.98 V at ss, -40 C (osc runs, schematic), worse than the 0.33% before. In a run of the hold alone, the node's fall from VDD to VDD/2 took 279 ns at 1.62 V and 237 ns at 1.98 V.
+
+Cause: the discharge switch sat between the hold node and RH, with its gate at VDD. While the node was high the switch worked as a source follower and let only VDD - Vt across RH, so the first part of the fall was a current set by VDD. The release had hidden part of this before. The low-Vt inverter added a second term: its 0.15 um NMOS moved the threshold from 48% to 44% of VDD over the same supply range.
+
+Fix: the switches sit at the ground end of RH, and the inverter's NMOS is 2 um long. The hold alone then moves by under 2 ns over 1.62 to 1.98 V at every corner, and the whole macro by 0.23% at ss, -40 C.
