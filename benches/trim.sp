@@ -15,10 +15,10 @@ Xosc vdd 0 vref12 vref06 en sel_c0 sel_c1 sel_c2 sel_c3 sel_c4 sel_c5 sel_c6 sel
 Xload vdd 0 clk_out clk_buf bench_load
 
 * logic inputs
-* The clock's edges take half its period each. With 2 ns edges the corners of
-* the 16 MHz wave made most of the time points, the search ran 1.8 times
-* longer, and found the same code at tt.
-Vclk clk_src 0 pulse(0 {vdd} 0 31.25n 31.25n 0 62.5n)
+* With slower clock edges the run was shorter, but the simulator sometimes
+* stepped back across a clock event and the logic's co-simulation stopped on
+* a time reversal. The 2 ns edges put a time point on every clock edge.
+Vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 29.25n 62.5n)
 Rclk clk_src clk_trim 100
 Vrst rst_src 0 pulse(0 {vdd} 1u 2n 2n 1 2)
 Rrst rst_src rst_n 100
