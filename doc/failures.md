@@ -128,3 +128,11 @@ Seen: with the latch in place the frequency moved 0.51% from 1.62 to 1.98 V at s
 Cause: the discharge switch sat between the hold node and RH, with its gate at VDD. While the node was high the switch worked as a source follower and let only VDD - Vt across RH, so the first part of the fall was a current set by VDD. The release had hidden part of this before. The low-Vt inverter added a second term: its 0.15 um NMOS moved the threshold from 48% to 44% of VDD over the same supply range.
 
 Fix: the switches sit at the ground end of RH, and the inverter's NMOS is 2 um long. The hold alone then moves by under 2 ns over 1.62 to 1.98 V at every corner, and the whole macro by 0.23% at ss, -40 C.
+
+## A time reversal in the trim bench's co-simulation
+
+Seen: with the trim bench's 16 MHz clock given edges of 10 ns or of half its period, to shorten the run, the search at ff ended with "time reversal" errors from the logic's co-simulation, which void the run.
+
+Cause: without a breakpoint on each clock edge, the simulator sometimes rejected a time step after the logic had already taken an event inside it.
+
+Fix: the clock keeps its 2 ns edges, whose corners are breakpoints. The drift bench is listed first in the sign-off configuration instead, so its trim search starts at once.
