@@ -135,7 +135,7 @@ The mends above changed the bias devices, the switch type, the OTA load, the mir
    * - R2. The trim range runs out at a crossing
      - ff devices with high R and C need about +33% of current at mid-code against +31% of string. Ss devices with low R and C keep about one code at the fast end. The dead time spreads from 205 to 371 ns over those crossings.
      - major
-     - Listed (crossing-ff-high-rc). The specification's corners pair high R and C with ss only. Mending R1 narrows the dead-time spread. Code 32 was moved 2 codes faster so that both binding corners keep about 3% of spare range.
+     - Listed at first. Code 32 was moved 2 codes faster so that both binding corners keep about 3% of spare range. Mending R1 (the shaper change below) narrowed the dead-time spread, and the crossing now gives 78.1 kHz at mid-code and trims at code 60 (startup bench at the crossings).
      - make crossings, trim bench
    * - R3. The model's period equation has no release term
      - T = 2(t1 + tr + tau) leaves out the comparator's release, which is up to 97 ns of 5058 (ff, 105 C, 1.98 V), so a model without it is up to 1.9% fast against a 1% limit.

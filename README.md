@@ -23,7 +23,7 @@ A current generator charges a MIM capacitor from zero up to the 0.6 V reference.
 
 The string carries the ratioed pair's dVgs on top of VREF06, which rises with temperature and cancels the positive temperature coefficient of the poly resistor. Ron, an nfet_01v8 in deep triode with its gate on VREF12, sits at the ground end of the string and trims that balance.
 
-Each discharge pulse starts when the comparator fires and ends when an RC timer in the shaper expires (the pulse lasts about 250 ns at tt, the comparator's release included). The timer ends at a low-Vt inverter near VDD/2, so the pulse lasts a fixed share of RC at any supply. While the ramp is held, the comparator's 6 uA tail recharges the charge that the ramp's 0.6 V step coupled through the input pair, so the next ramp starts at its own slope.
+Each discharge pulse starts when the comparator fires and ends when an RC timer in the shaper expires. A latch holds the pulse, so the comparator's release after the discharge stays out of the period, and the timer starts at the firing edge (the pulse lasts about 210 ns at tt). The timer ends at a low-Vt inverter whose threshold is the same share of VDD over the supply range, so the pulse lasts a fixed share of RC at any supply. While the ramp is held, the comparator's 6 uA tail recharges the charge that the ramp's 0.6 V step coupled through the input pair, so the next ramp starts at its own slope.
 
 ![The drawn core](doc/core_layout.png)
 
