@@ -155,7 +155,7 @@ The mends above changed the bias devices, the switch type, the OTA load, the mir
    * - R6. The shaper draws current while disabled
      - With EN low the hold node is parked at VDD while MN5 and RH pull it down: 1.0 uA at tt and 2.46 uA at ff, 105 C, 1.98 V, which is the whole disabled current of the macro.
      - minor
-     - Not mended in this change. Mended afterwards with the shaper change: a switch gated by EN opens RH while EN is low. No row of the specification covers the disabled current.
+     - Not mended in this change. Mended afterwards with the shaper change: a switch gated by EN opens RH while EN is low. With EN low the macro now draws 13 nA at tt (1.01 uA before) and 3.8 uA at ff, 105 C, 1.98 V (5.3 uA before), from osc runs with EN held low on the schematic. What draws the 3.8 uA at ff was not broken down. No row of the specification covers the disabled current.
      - none yet
    * - R7. dac_step_max margin
      - 0.8856% at ss devices with low R and C, -40 C, 1.62 V against 0.9%.
