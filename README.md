@@ -52,32 +52,32 @@ Between the two, the logic drives the macro's one-hot tap selects SEL_C[7:0] and
 
 With EN high and CLK_TRIM running, a rising edge on START begins the search. For each of bits 5 down to 0 the logic waits one output period, counts CLK_TRIM over four periods and keeps the bit when the count is above 640, which means the oscillator is slow. Of the last kept and the last dropped trial it holds the one whose count is nearer 640, and raises DONE. When no bit was kept, a seventh trial counts code 0. A search takes about 350 us. OVR puts OVR_CODE on the decoders at any time, so a code stored elsewhere can be forced after power-up.
 
-Code 32 sits about 1.3 codes below 100 kHz at typical (98.89 kHz in the osc bench at tt, run of commit 733f201), because the slow and fast corners are not symmetric about typical, and the trim uses codes 4 to 59 over the corners. One code moves the frequency by about 0.88%.
+Code 32 sits about 1.2 codes below 100 kHz at typical (98.99 kHz in the osc bench at tt, run of commit 543d619), because the slow and fast corners are not symmetric about typical, and the trim uses codes 3 to 60 over the corners. One code moves the frequency by about 0.88%.
 
 ## Results
 
-The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of commit 733f201 on 2026-12-24 (verdict SIGNOFF OPEN, exit 0). The drawn core (coqlo_ota, coqlo_rdac, coqlo_mirror, coqlo_comp) is simulated from its extracted layout, capacitance only, and the other leaves from their schematics with junction areas and estimated wire loads; signoff labels such mixed runs "schematic". The model does not exist yet. Each row is judged at tt, ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 105 C, low R and C) unless its limit names one corner.
+The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of commit 543d619 on 2026-12-24 (verdict SIGNOFF OPEN, exit 0). The drawn core (coqlo_ota, coqlo_rdac, coqlo_mirror, coqlo_comp) is simulated from its extracted layout, capacitance only, and the other leaves from their schematics with junction areas and estimated wire loads; signoff labels such mixed runs "schematic". The model does not exist yet. Each row is judged at tt, ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 105 C, low R and C) unless its limit names one corner.
 
 | Row | Limit | Worst, corner | Status |
 |---|---|---|---|
-| Mid-code frequency (main_typical) | 95 to 105 kHz at tt | 98.89 kHz | met |
+| Mid-code frequency (main_typical) | 95 to 105 kHz at tt | 98.99 kHz | met |
 | Duty cycle at mid-code (main_corners) | 49 to 51% | 49.999% (ss) | met |
-| Trimmed frequency error, reference at -2.5% and +2.5% (trim_freq) | within 0.75% | -0.38% (ss, -2.5%), codes 4 to 59 | met |
-| Drift at the trimmed code, highest (drift_high) | at most 2.5% | +0.13% (ff) | met |
-| Drift at the trimmed code, lowest (drift_low) | at least -2.5% | -1.00% (ss, 105 C) | met |
+| Trimmed frequency error, reference at -2.5% and +2.5% (trim_freq) | within 0.75% | -0.33% (ff, +2.5%), codes 3 to 60 | met |
+| Drift at the trimmed code, highest (drift_high) | at most 2.5% | +0.82% (ff, 105 C, 1.62 V) | met |
+| Drift at the trimmed code, lowest (drift_low) | at least -2.5% | -0.64% (ss, -40 C, 1.62 V) | met |
 | DAC step, smallest and largest (dac_step_min, dac_step_max) | 0.25% to 0.9% | 0.867% (ff), 0.885% (ss) | met |
 | DAC range above and below mid-code (dac_range_up, dac_range_down) | at least 15% | +31.0%, -24.3% (ff) | met |
 | Comparator offset sigma, 30 samples (comp_offset) | at most 2 mV | 1.40 mV (tt) | met |
 | Charging-current drift, worst of 30 samples (igen_drift_high, igen_drift_low) | within 2% | +0.22%, -0.66% (tt) | met |
-| Supply current (supply_current) | at most 15 uA at tt | 12.24 uA | met |
-| First full period after EN (first_period) | at most 25 us | 17.8 us (ss) | met |
+| Supply current (supply_current) | at most 15 uA at tt | 11.25 uA | met |
+| First full period after EN (first_period) | at most 25 us | 17.76 us (ss) | met |
 | Loop phase margin, codes 0, 32, 63 (loop_phase_margin) | at least 60 deg | 64.1 deg (ff) | met |
-| Shortest CLK_OUT half period (clock_min_half, startup_min_half) | at least 2 us | 4.02 us, 4.92 us (ff) | met |
+| Shortest CLK_OUT half period (clock_min_half, startup_min_half) | at least 2 us | 3.94 us, 4.92 us (ff) | met |
 | Model agreement, logic bench and reset, flow (model_agreement, logic_*, flow_*) |  | not built | open |
-| Drift, stretch (drift_high_stretch, drift_low_stretch) | within 1% | -1.00% (ss) | missed (stretch) |
+| Drift, stretch (drift_high_stretch, drift_low_stretch) | within 1% | +0.82% (ff), -0.64% (ss) | met (stretch) |
 | Cycle jitter, .noise estimate, stretch (cycle_jitter) | at most 50 ppm | 152.5 ppm (ff) | missed (stretch) |
 
-Each drawn leaf passes DRC (Magic and the kit's KLayout deck), LVS and its own row on the extracted cell in the same run: rdac_step_max, ota_dvgs, mirror_error and comp_offset_sys. The planted faults fault-loop-cap (misses loop_phase_margin) and fault-layout-via (fails the comparator's LVS) were both caught. The charging current's sigma at mid-code is 0.89% with the core extracted (igen, 30 seeds, tt). Over 1.62 to 1.98 V the trimmed frequency moves by at most 0.14% at tt, 0.10% at ff and 0.33% at ss (-40 C). The whole run took about 36 minutes on 8 cores.
+Each drawn leaf passes DRC (Magic and the kit's KLayout deck), LVS and its own row on the extracted cell in the same run: rdac_step_max, ota_dvgs, mirror_error and comp_offset_sys. The planted faults fault-loop-cap (misses loop_phase_margin) and fault-layout-via (fails the comparator's LVS) were both caught. The charging current's sigma at mid-code is 0.89% with the core extracted (igen, 30 seeds, tt, run of commit 733f201; the shaper change since does not reach that bench). The drift rows keep at least 1.68% of margin with the core extracted. Over 1.62 to 1.98 V the trimmed frequency moves by at most 0.08% at tt, 0.18% at ff and 0.22% at ss (drift bench, supply_span_pct). The trim keeps three codes in hand at each end (codes 3 at ff and 60 at ss), about 2.6% of frequency, which is about three sigma of the charging current's mismatch, so a die beyond that at ff or ss cannot be trimmed within 0.75%; the model will turn this into a trim yield. The whole run took 38 minutes on 8 cores and 238 CPU-minutes, over the 30-minute aim (see signoff/pending).
 
 signoff/pending lists every row that is not met and every part that is not built yet, with its reason.
 
@@ -95,7 +95,7 @@ The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, t
 | `make crossings` | runs the osc, startup, dac, loop, comp and igen benches at the crossings of the specification's ranges (crossings/coqlo_crossings.toml), outside CI; doc/crossings.md keeps the results |
 | `make test` | builds the netlists, the logic and the layout, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`make sim`, `make trim` and `make mc` print each row with its limit and keep the exit status of `signoff sim`, which is non-zero when a printed row is missed at the corner that ran, even a row that the limits judge at tt only (main_typical at ss). Read the printed rows. `make test` passes when the verdict is SIGNOFF PASS or SIGNOFF OPEN, the latter meaning that everything that failed is listed in signoff/pending. A whole run took about 36 minutes on 8 cores.
+`make sim`, `make trim` and `make mc` print each row with its limit and keep the exit status of `signoff sim`, which is non-zero when a printed row is missed at the corner that ran, even a row that the limits judge at tt only (main_typical at ss). Read the printed rows. `make test` passes when the verdict is SIGNOFF PASS or SIGNOFF OPEN, the latter meaning that everything that failed is listed in signoff/pending. A whole run took about 38 minutes on 8 cores.
 
 ## Layout of the tree
 

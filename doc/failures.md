@@ -127,7 +127,7 @@ Seen: with the latch in place the frequency moved 0.51% from 1.62 to 1.98 V at s
 
 Cause: the discharge switch sat between the hold node and RH, with its gate at VDD. While the node was high the switch worked as a source follower and let only VDD - Vt across RH, so the first part of the fall was a current set by VDD. The release had hidden part of this before. The low-Vt inverter added a second term: its 0.15 um NMOS moved the threshold from 48% to 44% of VDD over the same supply range.
 
-Fix: the switches sit at the ground end of RH, and the inverter's NMOS is 2 um long. The hold alone then moves by under 2 ns over 1.62 to 1.98 V at every corner, and the whole macro by 0.23% at ss, -40 C.
+Fix: the switches sit at the ground end of RH, and the inverter's NMOS is 2 um long. The hold alone then moves by under 2 ns over 1.62 to 1.98 V at every corner, and the whole macro by 0.23% at ss, -40 C (osc runs, schematic) and 0.22% with the core extracted (drift bench, run of commit 543d619).
 
 ## A time reversal in the trim bench's co-simulation
 
