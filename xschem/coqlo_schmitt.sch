@@ -112,7 +112,7 @@ C {lab_pin.sym} 20 830 0 0 {name=l_MP5_d lab=hold}
 C {lab_pin.sym} -20 800 0 0 {name=l_MP5_g lab=pulse}
 C {lab_pin.sym} 20 770 0 0 {name=l_MP5_s lab=VDD}
 C {lab_pin.sym} 20 800 0 0 {name=l_MP5_b lab=VDD}
-T {fills CH between pulses, which last microseconds} 60 840 0 0 0.2 0.2 {}
+T {fills CH in the microseconds between pulses} 60 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 420 800 0 0 {name=RH1 model=res_high_po_0p35 spiceprefix=X L=257 mult=1}
 C {lab_pin.sym} 420 770 0 0 {name=l_RH1_p lab=hold}
 C {lab_pin.sym} 420 830 0 0 {name=l_RH1_m lab=r1}

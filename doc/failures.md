@@ -135,4 +135,4 @@ Seen: with the trim bench's 16 MHz clock given edges of 10 ns or of half its per
 
 Cause: without a breakpoint on each clock edge, the simulator sometimes rejected a time step after the logic had already taken an event inside it.
 
-Fix: the clock keeps its 2 ns edges, whose corners are breakpoints. The drift bench is listed first in the sign-off configuration instead, so its trim search starts at once.
+Fix: the clock keeps its 2 ns edges, whose corners are breakpoints, and the run time stays as it was. Listing the drift bench first in the sign-off configuration did not make it start sooner either (signoff/pending, ci-budget).
