@@ -70,19 +70,19 @@ C {lab_pin.sym} 440 370 0 0 {name=l_MN10_d lab=pulse}
 C {lab_pin.sym} 400 400 0 0 {name=l_MN10_g lab=outb}
 C {lab_pin.sym} 440 430 0 0 {name=l_MN10_s lab=s1}
 C {lab_pin.sym} 440 400 0 0 {name=l_MN10_b lab=VSS}
-T {NAND3 of outb, EN and back} 480 440 0 0 0.2 0.2 {}
+T {NAND3 of outb, EN and back, three in series at three times the minimum width} 480 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 400 0 0 {name=MN11 model=nfet_01v8 spiceprefix=X W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 860 370 0 0 {name=l_MN11_d lab=s1}
 C {lab_pin.sym} 820 400 0 0 {name=l_MN11_g lab=EN}
 C {lab_pin.sym} 860 430 0 0 {name=l_MN11_s lab=s2}
 C {lab_pin.sym} 860 400 0 0 {name=l_MN11_b lab=VSS}
-T {NAND3 of outb, EN and back} 900 440 0 0 0.2 0.2 {}
+T {NAND3 of outb, EN and back, three in series at three times the minimum width} 900 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 400 0 0 {name=MN12 model=nfet_01v8 spiceprefix=X W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1280 370 0 0 {name=l_MN12_d lab=s2}
 C {lab_pin.sym} 1240 400 0 0 {name=l_MN12_g lab=back}
 C {lab_pin.sym} 1280 430 0 0 {name=l_MN12_s lab=VSS}
 C {lab_pin.sym} 1280 400 0 0 {name=l_MN12_b lab=VSS}
-T {NAND3 of outb, EN and back} 1320 440 0 0 0.2 0.2 {}
+T {NAND3 of outb, EN and back, three in series at three times the minimum width} 1320 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP9 model=pfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 630 0 0 {name=l_MP9_d lab=back}
 C {lab_pin.sym} -20 600 0 0 {name=l_MP9_g lab=relb}
@@ -145,13 +145,13 @@ T {opens RH while EN is low, so the parked node draws no current} 900 1040 0 0 0
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1000 0 0 {name=CH model=cap_mim_m3_1 spiceprefix=X W=12 L=12 MF=1}
 C {lab_pin.sym} 1260 970 0 0 {name=l_CH_c0 lab=hold}
 C {lab_pin.sym} 1260 1030 0 0 {name=l_CH_c1 lab=VSS}
-T {about 290 fF, a pulse of 210 ns at tt and 156 ns at ff (27 C), above the comparator's high time} 1320 1040 0 0 0.2 0.2 {}
+T {about 290 fF, a pulse of 212 ns at tt and 150 ns at ff, 105 C, 1.98 V, where the comparator stays high 99 ns} 1320 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MDP model=pfet_01v8_lvt spiceprefix=X W=1.5 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1230 0 0 {name=l_MDP_d lab=rel}
 C {lab_pin.sym} -20 1200 0 0 {name=l_MDP_g lab=hold}
 C {lab_pin.sym} 20 1170 0 0 {name=l_MDP_s lab=VDD}
 C {lab_pin.sym} 20 1200 0 0 {name=l_MDP_b lab=VDD}
-T {with MDN, a threshold that is the same share of VDD from 1.62 to 1.98 V} 60 1240 0 0 0.2 0.2 {}
+T {with MDN, a threshold near a fixed share of VDD, so the hold alone moves under 2 ns over 1.62 to 1.98 V} 60 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1200 0 0 {name=MDN model=nfet_01v8_lvt spiceprefix=X W=1.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 440 1170 0 0 {name=l_MDN_d lab=rel}
 C {lab_pin.sym} 400 1200 0 0 {name=l_MDN_g lab=hold}
