@@ -4,10 +4,9 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 
-LEAVES := $(basename $(notdir $(wildcard xschem/src/*.net)))
-# the drawn core; these leaves lose their estimated wire loads
+LEAVES := $(sort coqlo_rdac $(basename $(notdir $(wildcard xschem/*.sch))))
+# the drawn core, laid out by layout/coqlo_core.tcl
 DRAWN := coqlo_ota coqlo_rdac coqlo_mirror coqlo_comp
-SCHEMATICS := $(LEAVES:%=xschem/%.sch)
 NETLISTS := $(LEAVES:%=cells/%.spice)
 
 CORNER ?= tt
@@ -17,15 +16,15 @@ VREF_ERR ?= 0
 SEEDS ?= 30
 
 .PHONY: all netlist sim mc test clean
-.PRECIOUS: xschem/%.sch
 -include mk/*.mk
 
 all: netlist
 
 netlist: $(NETLISTS)
 
-xschem/%.sch: xschem/src/%.net xschem/mksch.py
-	$(PYTHON) xschem/mksch.py $(if $(filter $*,$(DRAWN)),--drawn) $<
+# the trim string is the one schematic typed out by a script
+xschem/coqlo_rdac.sch: xschem/gen_rdac.py
+	$(PYTHON) xschem/gen_rdac.py
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 cells/%.spice: xschem/%.sch

@@ -330,12 +330,12 @@ proc draw_coqlo_ota {} {
 # coqlo_rdac: trim string, tap tree, select buffers, follower and Ron
 
 # segment lengths as the device list gives them, in string order
-proc rdac_lengths {netlist} {
+proc rdac_lengths {schematic} {
     set segments {}
     set base {}
-    set file [open $netlist]
+    set file [open $schematic]
     foreach line [split [read $file] "\n"] {
-        if {[regexp {^R(s|b)([0-9]+) .* L=([0-9.]+)} $line -> kind index length]} {
+        if {[regexp {name=R(s|b)([0-9]+) .* L=([0-9.]+)} $line -> kind index length]} {
             if {$kind eq "s"} {
                 lappend segments [list Rs$index $length]
             } else {
@@ -421,7 +421,7 @@ proc draw_coqlo_rdac {} {
     set overhang 4.16
 
     # columns: dummy, Rs0..Rs62, Rb0..Rb11, dummy
-    set string [rdac_lengths [file join $here .. xschem src coqlo_rdac.net]]
+    set string [rdac_lengths [file join $here .. xschem coqlo_rdac.sch]]
     set columns [concat [list [list Rdummy0 [lindex $string 0 1]]] $string \
         [list [list Rdummy1 [lindex $string end 1]]]]
     set last [expr {[llength $columns] - 1}]

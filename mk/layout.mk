@@ -8,7 +8,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: $(LAYOUT_SCRIPT)
+$(LAYOUTS) &: $(LAYOUT_SCRIPT) xschem/coqlo_rdac.sch
 	@mkdir -p build/layout
 	cd build/layout && LAYOUT_CELLS="$(DRAWN)" magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$(LAYOUT_SCRIPT) < /dev/null > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
 	@for gds in $(LAYOUTS); do test -s $$gds || { echo "magic wrote no $$gds"; tail -n 30 build/layout/magic.log; exit 1; }; done

@@ -4,41 +4,66 @@ K {}
 V {}
 S {}
 E {}
-T {coqlo_mirror: low-voltage cascode PMOS mirror, 1:1 from the string to the ramp} 0 -220 0 0 0.5 0.5 {}
-T {Typed out by xschem/mksch.py from xschem/src/coqlo_mirror.net; edit that file and rerun make netlist.} 0 -170 0 0 0.3 0.3 {}
-C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -300 80 0 0 {name=p3 lab=EN}
-C {iopin.sym} -300 120 0 0 {name=p4 lab=VBPC}
-C {iopin.sym} -300 160 0 0 {name=p5 lab=VBP}
-C {iopin.sym} -300 200 0 0 {name=p6 lab=OUT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Mmi model=pfet_01v8_lvt spiceprefix=X W=50 L=12.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 30 0 0 {name=l_Mmi_d lab=x_in}
-C {lab_pin.sym} -20 0 0 0 {name=l_Mmi_g lab=VBP}
-C {lab_pin.sym} 20 -30 0 0 {name=l_Mmi_s lab=VDD}
-C {lab_pin.sym} 20 0 0 0 {name=l_Mmi_b lab=VDD}
-T {625 um^2 puts the current's mismatch sigma under 0.8%, lvt for 0.7 V of input headroom} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=Mci model=pfet_01v8_lvt spiceprefix=X W=50 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 440 30 0 0 {name=l_Mci_d lab=VBP}
-C {lab_pin.sym} 400 0 0 0 {name=l_Mci_g lab=VBPC}
-C {lab_pin.sym} 440 -30 0 0 {name=l_Mci_s lab=x_in}
-C {lab_pin.sym} 440 0 0 0 {name=l_Mci_b lab=VDD}
-T {input cascode, its drain is the input and sets VBP (low-voltage cascode)} 480 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=Mmo model=pfet_01v8_lvt spiceprefix=X W=50 L=12.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 860 30 0 0 {name=l_Mmo_d lab=x_out}
-C {lab_pin.sym} 820 0 0 0 {name=l_Mmo_g lab=VBP}
-C {lab_pin.sym} 860 -30 0 0 {name=l_Mmo_s lab=VDD}
-C {lab_pin.sym} 860 0 0 0 {name=l_Mmo_b lab=VDD}
-T {output main device, same as the input one} 900 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 0 0 0 {name=Mco model=pfet_01v8_lvt spiceprefix=X W=50 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1280 30 0 0 {name=l_Mco_d lab=OUT}
-C {lab_pin.sym} 1240 0 0 0 {name=l_Mco_g lab=VBPC}
-C {lab_pin.sym} 1280 -30 0 0 {name=l_Mco_s lab=x_out}
-C {lab_pin.sym} 1280 0 0 0 {name=l_Mco_b lab=VDD}
-T {output cascode holds the copy flat over the 0 to 0.6 V ramp and over VDD} 1320 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=Moff model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 230 0 0 {name=l_Moff_d lab=VBP}
-C {lab_pin.sym} -20 200 0 0 {name=l_Moff_g lab=EN}
-C {lab_pin.sym} 20 170 0 0 {name=l_Moff_s lab=VDD}
-C {lab_pin.sym} 20 200 0 0 {name=l_Moff_b lab=VDD}
-T {holds the mirror off while EN is low} 60 240 0 0 0.2 0.2 {}
+T {coqlo_mirror: low-voltage cascode PMOS mirror, 1:1 from the string to the ramp} 100 -520 0 0 0.5 0.5 {}
+T {625 um^2 puts the current's mismatch sigma under 0.8%,
+lvt for 0.7 V of input headroom} 600 -360 0 0 0.2 0.2 {}
+T {input cascode, its drain is the input
+and sets VBP (low-voltage cascode)} 760 -200 0 0 0.2 0.2 {}
+T {output main device, same as the input one} 1380 -310 0 0 0.2 0.2 {}
+T {output cascode holds the copy flat
+over the 0 to 0.6 V ramp and over VDD} 1380 -200 0 0 0.2 0.2 {}
+T {holds the mirror off
+while EN is low} 110 -200 0 0 0.2 0.2 {}
+
+C {iopin.sym} 100 -380 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 100 0 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 100 -260 0 0 {name=p3 lab=EN}
+C {ipin.sym} 100 -60 0 0 {name=p4 lab=VBPC}
+C {ipin.sym} 100 -120 0 0 {name=p5 lab=VBP}
+C {opin.sym} 1440 -100 0 0 {name=p6 lab=OUT}
+N 100 -380 240 -380 {lab=VDD}
+N 240 -380 520 -380 {lab=VDD}
+N 520 -380 1220 -380 {lab=VDD}
+N 100 0 140 0 {lab=VSS}
+N 100 -60 140 -60 {lab=VBPC}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -300 0 1 {name=Mmi model=pfet_01v8_lvt spiceprefix=X W=50 L=12.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -180 0 1 {name=Mci model=pfet_01v8_lvt spiceprefix=X W=50 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=Mmo model=pfet_01v8_lvt spiceprefix=X W=50 L=12.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -180 0 0 {name=Mco model=pfet_01v8_lvt spiceprefix=X W=50 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -260 0 0 {name=Moff model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+
+N 240 -380 240 -290 {lab=VDD}
+N 100 -260 200 -260 {lab=EN}
+N 240 -260 320 -260 {lab=VDD}
+C {lab_pin.sym} 320 -260 0 1 {name=l1 lab=VDD}
+N 240 -230 240 -120 {lab=VBP}
+N 100 -120 240 -120 {lab=VBP}
+N 240 -120 520 -120 {lab=VBP}
+
+N 520 -380 520 -330 {lab=VDD}
+N 520 -300 440 -300 {lab=VDD}
+C {lab_pin.sym} 440 -300 0 0 {name=l2 lab=VDD}
+N 520 -270 520 -210 {lab=x_in}
+C {lab_pin.sym} 520 -240 0 1 {name=l3 lab=x_in}
+N 520 -180 440 -180 {lab=VDD}
+C {lab_pin.sym} 440 -180 0 0 {name=l4 lab=VDD}
+N 560 -180 620 -180 {lab=VBPC}
+C {lab_pin.sym} 620 -180 0 1 {name=l5 lab=VBPC}
+N 520 -150 520 -120 {lab=VBP}
+N 520 -120 700 -120 {lab=VBP}
+N 700 -120 700 -300 {lab=VBP}
+N 560 -300 700 -300 {lab=VBP}
+N 700 -300 1180 -300 {lab=VBP}
+
+N 1220 -380 1220 -330 {lab=VDD}
+N 1220 -300 1300 -300 {lab=VDD}
+C {lab_pin.sym} 1300 -300 0 1 {name=l6 lab=VDD}
+N 1220 -270 1220 -210 {lab=x_out}
+C {lab_pin.sym} 1220 -240 0 0 {name=l7 lab=x_out}
+N 1220 -180 1300 -180 {lab=VDD}
+C {lab_pin.sym} 1300 -180 0 1 {name=l8 lab=VDD}
+N 1180 -180 1120 -180 {lab=VBPC}
+C {lab_pin.sym} 1120 -180 0 0 {name=l9 lab=VBPC}
+N 1220 -150 1220 -100 {lab=OUT}
+N 1220 -100 1440 -100 {lab=OUT}
