@@ -4,251 +4,408 @@ K {}
 V {}
 S {}
 E {}
-T {coqlo_schmitt: Schmitt shaper, pulse latch and hold of the discharge pulse} 0 -220 0 0 0.5 0.5 {}
-T {Typed out by xschem/mksch.py from xschem/src/coqlo_schmitt.net; edit that file and rerun make netlist.} 0 -170 0 0 0.3 0.3 {}
-C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -300 80 0 0 {name=p3 lab=EN}
-C {iopin.sym} -300 120 0 0 {name=p4 lab=IN}
-C {iopin.sym} -300 160 0 0 {name=p5 lab=OUT}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 model=pfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 30 0 0 {name=l_MP1_d lab=p1}
-C {lab_pin.sym} -20 0 0 0 {name=l_MP1_g lab=IN}
-C {lab_pin.sym} 20 -30 0 0 {name=l_MP1_s lab=VDD}
-C {lab_pin.sym} 20 0 0 0 {name=l_MP1_b lab=VDD}
-T {pull-up stack} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MP2 model=pfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 440 30 0 0 {name=l_MP2_d lab=outb}
-C {lab_pin.sym} 400 0 0 0 {name=l_MP2_g lab=IN}
-C {lab_pin.sym} 440 -30 0 0 {name=l_MP2_s lab=p1}
-C {lab_pin.sym} 440 0 0 0 {name=l_MP2_b lab=VDD}
-T {pull-up stack} 480 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MN1 model=nfet_01v8 spiceprefix=X W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 860 -30 0 0 {name=l_MN1_d lab=n1}
-C {lab_pin.sym} 820 0 0 0 {name=l_MN1_g lab=IN}
-C {lab_pin.sym} 860 30 0 0 {name=l_MN1_s lab=VSS}
-C {lab_pin.sym} 860 0 0 0 {name=l_MN1_b lab=VSS}
-T {pull-down stack} 900 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MN2 model=nfet_01v8 spiceprefix=X W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1280 -30 0 0 {name=l_MN2_d lab=outb}
-C {lab_pin.sym} 1240 0 0 0 {name=l_MN2_g lab=IN}
-C {lab_pin.sym} 1280 30 0 0 {name=l_MN2_s lab=n1}
-C {lab_pin.sym} 1280 0 0 0 {name=l_MN2_b lab=VSS}
-T {pull-down stack} 1320 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MP3 model=pfet_01v8 spiceprefix=X W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 230 0 0 {name=l_MP3_d lab=p1}
-C {lab_pin.sym} -20 200 0 0 {name=l_MP3_g lab=outb}
-C {lab_pin.sym} 20 170 0 0 {name=l_MP3_s lab=VSS}
-C {lab_pin.sym} 20 200 0 0 {name=l_MP3_b lab=VDD}
-T {sets the falling threshold} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 200 0 0 {name=MN3 model=nfet_01v8 spiceprefix=X W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 440 170 0 0 {name=l_MN3_d lab=n1}
-C {lab_pin.sym} 400 200 0 0 {name=l_MN3_g lab=outb}
-C {lab_pin.sym} 440 230 0 0 {name=l_MN3_s lab=VDD}
-C {lab_pin.sym} 440 200 0 0 {name=l_MN3_b lab=VSS}
-T {sets the rising threshold} 480 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=MP6 model=pfet_01v8 spiceprefix=X W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 860 230 0 0 {name=l_MP6_d lab=pulse}
-C {lab_pin.sym} 820 200 0 0 {name=l_MP6_g lab=outb}
-C {lab_pin.sym} 860 170 0 0 {name=l_MP6_s lab=VDD}
-C {lab_pin.sym} 860 200 0 0 {name=l_MP6_b lab=VDD}
-T {NAND3 of outb, EN and back} 900 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 200 0 0 {name=MP7 model=pfet_01v8 spiceprefix=X W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1280 230 0 0 {name=l_MP7_d lab=pulse}
-C {lab_pin.sym} 1240 200 0 0 {name=l_MP7_g lab=EN}
-C {lab_pin.sym} 1280 170 0 0 {name=l_MP7_s lab=VDD}
-C {lab_pin.sym} 1280 200 0 0 {name=l_MP7_b lab=VDD}
-T {NAND3 of outb, EN and back} 1320 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP8 model=pfet_01v8 spiceprefix=X W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 430 0 0 {name=l_MP8_d lab=pulse}
-C {lab_pin.sym} -20 400 0 0 {name=l_MP8_g lab=back}
-C {lab_pin.sym} 20 370 0 0 {name=l_MP8_s lab=VDD}
-C {lab_pin.sym} 20 400 0 0 {name=l_MP8_b lab=VDD}
-T {NAND3 of outb, EN and back} 60 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 400 0 0 {name=MN10 model=nfet_01v8 spiceprefix=X W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 440 370 0 0 {name=l_MN10_d lab=pulse}
-C {lab_pin.sym} 400 400 0 0 {name=l_MN10_g lab=outb}
-C {lab_pin.sym} 440 430 0 0 {name=l_MN10_s lab=s1}
-C {lab_pin.sym} 440 400 0 0 {name=l_MN10_b lab=VSS}
-T {NAND3 of outb, EN and back, three in series at three times the minimum width} 480 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 400 0 0 {name=MN11 model=nfet_01v8 spiceprefix=X W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 860 370 0 0 {name=l_MN11_d lab=s1}
-C {lab_pin.sym} 820 400 0 0 {name=l_MN11_g lab=EN}
-C {lab_pin.sym} 860 430 0 0 {name=l_MN11_s lab=s2}
-C {lab_pin.sym} 860 400 0 0 {name=l_MN11_b lab=VSS}
-T {NAND3 of outb, EN and back, three in series at three times the minimum width} 900 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 400 0 0 {name=MN12 model=nfet_01v8 spiceprefix=X W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1280 370 0 0 {name=l_MN12_d lab=s2}
-C {lab_pin.sym} 1240 400 0 0 {name=l_MN12_g lab=back}
-C {lab_pin.sym} 1280 430 0 0 {name=l_MN12_s lab=VSS}
-C {lab_pin.sym} 1280 400 0 0 {name=l_MN12_b lab=VSS}
-T {NAND3 of outb, EN and back, three in series at three times the minimum width} 1320 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP9 model=pfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 630 0 0 {name=l_MP9_d lab=back}
-C {lab_pin.sym} -20 600 0 0 {name=l_MP9_g lab=relb}
-C {lab_pin.sym} 20 570 0 0 {name=l_MP9_s lab=VDD}
-C {lab_pin.sym} 20 600 0 0 {name=l_MP9_b lab=VDD}
-T {NAND2 of relb and pulse} 60 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 600 0 0 {name=MP10 model=pfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 440 630 0 0 {name=l_MP10_d lab=back}
-C {lab_pin.sym} 400 600 0 0 {name=l_MP10_g lab=pulse}
-C {lab_pin.sym} 440 570 0 0 {name=l_MP10_s lab=VDD}
-C {lab_pin.sym} 440 600 0 0 {name=l_MP10_b lab=VDD}
-T {NAND2 of relb and pulse} 480 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 600 0 0 {name=MN13 model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 860 570 0 0 {name=l_MN13_d lab=back}
-C {lab_pin.sym} 820 600 0 0 {name=l_MN13_g lab=relb}
-C {lab_pin.sym} 860 630 0 0 {name=l_MN13_s lab=s3}
-C {lab_pin.sym} 860 600 0 0 {name=l_MN13_b lab=VSS}
-T {NAND2 of relb and pulse} 900 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 600 0 0 {name=MN14 model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1280 570 0 0 {name=l_MN14_d lab=s3}
-C {lab_pin.sym} 1240 600 0 0 {name=l_MN14_g lab=pulse}
-C {lab_pin.sym} 1280 630 0 0 {name=l_MN14_s lab=VSS}
-C {lab_pin.sym} 1280 600 0 0 {name=l_MN14_b lab=VSS}
-T {NAND2 of relb and pulse} 1320 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP5 model=pfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 830 0 0 {name=l_MP5_d lab=hold}
-C {lab_pin.sym} -20 800 0 0 {name=l_MP5_g lab=pulse}
-C {lab_pin.sym} 20 770 0 0 {name=l_MP5_s lab=VDD}
-C {lab_pin.sym} 20 800 0 0 {name=l_MP5_b lab=VDD}
-T {fills CH in the microseconds between pulses} 60 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 420 800 0 0 {name=RH1 model=res_high_po_0p35 spiceprefix=X L=257 mult=1}
-C {lab_pin.sym} 420 770 0 0 {name=l_RH1_p lab=hold}
-C {lab_pin.sym} 420 830 0 0 {name=l_RH1_m lab=r1}
-C {lab_pin.sym} 400 800 0 0 {name=l_RH1_b lab=VSS}
-T {about 1 MOhm in four pieces} 480 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 840 800 0 0 {name=RH2 model=res_high_po_0p35 spiceprefix=X L=257 mult=1}
-C {lab_pin.sym} 840 770 0 0 {name=l_RH2_p lab=r1}
-C {lab_pin.sym} 840 830 0 0 {name=l_RH2_m lab=r2}
-C {lab_pin.sym} 820 800 0 0 {name=l_RH2_b lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1260 800 0 0 {name=RH3 model=res_high_po_0p35 spiceprefix=X L=257 mult=1}
-C {lab_pin.sym} 1260 770 0 0 {name=l_RH3_p lab=r2}
-C {lab_pin.sym} 1260 830 0 0 {name=l_RH3_m lab=r3}
-C {lab_pin.sym} 1240 800 0 0 {name=l_RH3_b lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1000 0 0 {name=RH4 model=res_high_po_0p35 spiceprefix=X L=257 mult=1}
-C {lab_pin.sym} 0 970 0 0 {name=l_RH4_p lab=r3}
-C {lab_pin.sym} 0 1030 0 0 {name=l_RH4_m lab=rbot}
-C {lab_pin.sym} -20 1000 0 0 {name=l_RH4_b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1000 0 0 {name=MN5 model=nfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 440 970 0 0 {name=l_MN5_d lab=rbot}
-C {lab_pin.sym} 400 1000 0 0 {name=l_MN5_g lab=pulse}
-C {lab_pin.sym} 440 1030 0 0 {name=l_MN5_s lab=ren}
-C {lab_pin.sym} 440 1000 0 0 {name=l_MN5_b lab=VSS}
-T {a few kOhm against RH} 480 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1000 0 0 {name=MN6 model=nfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 860 970 0 0 {name=l_MN6_d lab=ren}
-C {lab_pin.sym} 820 1000 0 0 {name=l_MN6_g lab=EN}
-C {lab_pin.sym} 860 1030 0 0 {name=l_MN6_s lab=VSS}
-C {lab_pin.sym} 860 1000 0 0 {name=l_MN6_b lab=VSS}
-T {opens RH while EN is low, so the parked node draws no current} 900 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1000 0 0 {name=CH model=cap_mim_m3_1 spiceprefix=X W=12 L=12 MF=1}
-C {lab_pin.sym} 1260 970 0 0 {name=l_CH_c0 lab=hold}
-C {lab_pin.sym} 1260 1030 0 0 {name=l_CH_c1 lab=VSS}
-T {about 290 fF, a pulse of 212 ns at tt and 150 ns at ff, 105 C, 1.98 V, where the comparator stays high 99 ns} 1320 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MDP model=pfet_01v8_lvt spiceprefix=X W=1.5 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 1230 0 0 {name=l_MDP_d lab=rel}
-C {lab_pin.sym} -20 1200 0 0 {name=l_MDP_g lab=hold}
-C {lab_pin.sym} 20 1170 0 0 {name=l_MDP_s lab=VDD}
-C {lab_pin.sym} 20 1200 0 0 {name=l_MDP_b lab=VDD}
-T {with MDN, a threshold near a fixed share of VDD, so the hold alone moves under 2 ns over 1.62 to 1.98 V} 60 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1200 0 0 {name=MDN model=nfet_01v8_lvt spiceprefix=X W=1.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 440 1170 0 0 {name=l_MDN_d lab=rel}
-C {lab_pin.sym} 400 1200 0 0 {name=l_MDN_g lab=hold}
-C {lab_pin.sym} 440 1230 0 0 {name=l_MDN_s lab=VSS}
-C {lab_pin.sym} 440 1200 0 0 {name=l_MDN_b lab=VSS}
-T {long: at 0.15 um the threshold fell from 48% to 44% of VDD over 1.62 to 1.98 V (ss, -40 C)} 480 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1200 0 0 {name=MP11 model=pfet_01v8 spiceprefix=X W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 860 1230 0 0 {name=l_MP11_d lab=relb}
-C {lab_pin.sym} 820 1200 0 0 {name=l_MP11_g lab=rel}
-C {lab_pin.sym} 860 1170 0 0 {name=l_MP11_s lab=VDD}
-C {lab_pin.sym} 860 1200 0 0 {name=l_MP11_b lab=VDD}
-T {squares the slow edge of rel} 900 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1200 0 0 {name=MN15 model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1280 1170 0 0 {name=l_MN15_d lab=relb}
-C {lab_pin.sym} 1240 1200 0 0 {name=l_MN15_g lab=rel}
-C {lab_pin.sym} 1280 1230 0 0 {name=l_MN15_s lab=VSS}
-C {lab_pin.sym} 1280 1200 0 0 {name=l_MN15_b lab=VSS}
-T {squares the slow edge of rel} 1320 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MPEN model=pfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 1430 0 0 {name=l_MPEN_d lab=hold}
-C {lab_pin.sym} -20 1400 0 0 {name=l_MPEN_g lab=EN}
-C {lab_pin.sym} 20 1370 0 0 {name=l_MPEN_s lab=VDD}
-C {lab_pin.sym} 20 1400 0 0 {name=l_MPEN_b lab=VDD}
-T {parks the hold node at VDD} 60 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1400 0 0 {name=MP12 model=pfet_01v8 spiceprefix=X W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 440 1430 0 0 {name=l_MP12_d lab=pulse_b}
-C {lab_pin.sym} 400 1400 0 0 {name=l_MP12_g lab=pulse}
-C {lab_pin.sym} 440 1370 0 0 {name=l_MP12_s lab=VDD}
-C {lab_pin.sym} 440 1400 0 0 {name=l_MP12_b lab=VDD}
-T {buffer} 480 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1400 0 0 {name=MN16 model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 860 1370 0 0 {name=l_MN16_d lab=pulse_b}
-C {lab_pin.sym} 820 1400 0 0 {name=l_MN16_g lab=pulse}
-C {lab_pin.sym} 860 1430 0 0 {name=l_MN16_s lab=VSS}
-C {lab_pin.sym} 860 1400 0 0 {name=l_MN16_b lab=VSS}
-T {buffer} 900 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1400 0 0 {name=MP4 model=pfet_01v8 spiceprefix=X W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1280 1430 0 0 {name=l_MP4_d lab=OUT}
-C {lab_pin.sym} 1240 1400 0 0 {name=l_MP4_g lab=pulse_b}
-C {lab_pin.sym} 1280 1370 0 0 {name=l_MP4_s lab=VDD}
-C {lab_pin.sym} 1280 1400 0 0 {name=l_MP4_b lab=VDD}
-T {drives the discharge gate and the divider clock} 1320 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MN4 model=nfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 1570 0 0 {name=l_MN4_d lab=OUT}
-C {lab_pin.sym} -20 1600 0 0 {name=l_MN4_g lab=pulse_b}
-C {lab_pin.sym} 20 1630 0 0 {name=l_MN4_s lab=VSS}
-C {lab_pin.sym} 20 1600 0 0 {name=l_MN4_b lab=VSS}
-T {drives the discharge gate and the divider clock} 60 1640 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 1840 0 0 0.3 0.3 {}
-C {capa.sym} 0 1900 0 0 {name=Cw1 m=1 value=3.0f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1870 0 0 {name=l_w1_p lab=back}
-C {lab_pin.sym} 0 1930 0 0 {name=l_w1_m lab=VSS}
-C {capa.sym} 80 1900 0 0 {name=Cw2 m=1 value=3.4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 80 1870 0 0 {name=l_w2_p lab=hold}
-C {lab_pin.sym} 80 1930 0 0 {name=l_w2_m lab=VSS}
-C {capa.sym} 160 1900 0 0 {name=Cw3 m=1 value=2.2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 160 1870 0 0 {name=l_w3_p lab=n1}
-C {lab_pin.sym} 160 1930 0 0 {name=l_w3_m lab=VSS}
-C {capa.sym} 240 1900 0 0 {name=Cw4 m=1 value=3.4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 240 1870 0 0 {name=l_w4_p lab=outb}
-C {lab_pin.sym} 240 1930 0 0 {name=l_w4_m lab=VSS}
-C {capa.sym} 320 1900 0 0 {name=Cw5 m=1 value=2.2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 320 1870 0 0 {name=l_w5_p lab=p1}
-C {lab_pin.sym} 320 1930 0 0 {name=l_w5_m lab=VSS}
-C {capa.sym} 400 1900 0 0 {name=Cw6 m=1 value=5.0f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 1870 0 0 {name=l_w6_p lab=pulse}
-C {lab_pin.sym} 400 1930 0 0 {name=l_w6_m lab=VSS}
-C {capa.sym} 480 1900 0 0 {name=Cw7 m=1 value=2.6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 480 1870 0 0 {name=l_w7_p lab=pulse_b}
-C {lab_pin.sym} 480 1930 0 0 {name=l_w7_m lab=VSS}
-C {capa.sym} 560 1900 0 0 {name=Cw8 m=1 value=1.8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 560 1870 0 0 {name=l_w8_p lab=r1}
-C {lab_pin.sym} 560 1930 0 0 {name=l_w8_m lab=VSS}
-C {capa.sym} 640 1900 0 0 {name=Cw9 m=1 value=1.8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 640 1870 0 0 {name=l_w9_p lab=r2}
-C {lab_pin.sym} 640 1930 0 0 {name=l_w9_m lab=VSS}
-C {capa.sym} 720 1900 0 0 {name=Cw10 m=1 value=1.8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 720 1870 0 0 {name=l_w10_p lab=r3}
-C {lab_pin.sym} 720 1930 0 0 {name=l_w10_m lab=VSS}
-C {capa.sym} 800 1900 0 0 {name=Cw11 m=1 value=1.8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 800 1870 0 0 {name=l_w11_p lab=rbot}
-C {lab_pin.sym} 800 1930 0 0 {name=l_w11_m lab=VSS}
-C {capa.sym} 880 1900 0 0 {name=Cw12 m=1 value=2.6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 880 1870 0 0 {name=l_w12_p lab=rel}
-C {lab_pin.sym} 880 1930 0 0 {name=l_w12_m lab=VSS}
-C {capa.sym} 0 2020 0 0 {name=Cw13 m=1 value=2.6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1990 0 0 {name=l_w13_p lab=relb}
-C {lab_pin.sym} 0 2050 0 0 {name=l_w13_m lab=VSS}
-C {capa.sym} 80 2020 0 0 {name=Cw14 m=1 value=1.8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 80 1990 0 0 {name=l_w14_p lab=ren}
-C {lab_pin.sym} 80 2050 0 0 {name=l_w14_m lab=VSS}
-C {capa.sym} 160 2020 0 0 {name=Cw15 m=1 value=1.8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 160 1990 0 0 {name=l_w15_p lab=s1}
-C {lab_pin.sym} 160 2050 0 0 {name=l_w15_m lab=VSS}
-C {capa.sym} 240 2020 0 0 {name=Cw16 m=1 value=1.8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 240 1990 0 0 {name=l_w16_p lab=s2}
-C {lab_pin.sym} 240 2050 0 0 {name=l_w16_m lab=VSS}
-C {capa.sym} 320 2020 0 0 {name=Cw17 m=1 value=1.8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 320 1990 0 0 {name=l_w17_p lab=s3}
-C {lab_pin.sym} 320 2050 0 0 {name=l_w17_m lab=VSS}
+T {coqlo_schmitt: Schmitt shaper, pulse latch and hold of the discharge pulse} 160 -300 0 0 0.5 0.5 {}
+T {trigger} 330 -160 0 0 0.3 0.3 {}
+T {pulse latch} 1100 -160 0 0 0.3 0.3 {}
+T {The latch is set while the comparator is high or EN is low, and reset by the hold.
+Set wins, so a comparator still high at the end of the hold keeps the pulse on until it falls.} 1100 -120 0 0 0.2 0.2 {}
+T {output} 2300 -160 0 0 0.3 0.3 {}
+T {hold} 330 650 0 0 0.3 0.3 {}
+T {CH is filled while the pulse is low and discharged through RH from the pulse's rising edge, so the
+timer starts when the comparator fires and its release stays out of the period. The pulse ends when
+the node crosses the threshold of a low-Vt inverter, a fixed share of VDD. The switches sit at the
+ground end of RH. At its top the switch was a follower that let only VDD - Vt across RH, and the
+node's fall to VDD/2 took 42 ns longer at 1.62 V than at 1.98 V (ss, -40 C).} 330 690 0 0 0.2 0.2 {}
+T {disable} 1100 650 0 0 0.3 0.3 {}
+T {While EN is low the pulse is held on and the hold node is parked at VDD, so the ramp
+stays empty and the first pulse after EN is timed like the rest.} 1100 690 0 0 0.2 0.2 {}
+T {pulse latch, reset side} 2480 650 0 0 0.3 0.3 {}
+C {iopin.sym} 160 0 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 160 620 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 200 400 0 0 {name=p3 lab=EN}
+C {ipin.sym} 200 280 0 0 {name=p4 lab=IN}
+C {opin.sym} 2900 280 0 0 {name=p5 lab=OUT}
+
+N 160 0 2760 0 {lab=VDD}
+N 160 620 2760 620 {lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MP1 model=pfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {pull-up stack} 550 92 0 0 0.2 0.2 {}
+N 420 0 420 70 {lab=VDD}
+N 420 100 460 100 {lab=VDD}
+C {lab_pin.sym} 460 100 0 1 {name=l1 lab=VDD}
+N 200 280 360 280 {lab=IN}
+N 360 100 360 220 {lab=IN}
+N 360 100 380 100 {lab=IN}
+N 420 130 420 160 {lab=p1}
+N 420 160 420 190 {lab=p1}
+
+C {sky130_fd_pr/pfet_01v8.sym} 400 220 0 0 {name=MP2 model=pfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {pull-up stack} 550 212 0 0 0.2 0.2 {}
+N 360 220 360 280 {lab=IN}
+N 360 220 380 220 {lab=IN}
+N 420 220 460 220 {lab=VDD}
+C {lab_pin.sym} 460 220 0 1 {name=l2 lab=VDD}
+N 420 250 420 280 {lab=outb}
+N 420 280 420 310 {lab=outb}
+
+C {sky130_fd_pr/nfet_01v8.sym} 400 460 0 0 {name=MN1 model=nfet_01v8 spiceprefix=X W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {pull-down stack} 550 452 0 0 0.2 0.2 {}
+N 360 340 360 460 {lab=IN}
+N 360 460 380 460 {lab=IN}
+N 420 460 460 460 {lab=VSS}
+C {lab_pin.sym} 460 460 0 1 {name=l3 lab=VSS}
+N 420 490 420 620 {lab=VSS}
+
+C {sky130_fd_pr/nfet_01v8.sym} 400 340 0 0 {name=MN2 model=nfet_01v8 spiceprefix=X W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {pull-down stack} 550 332 0 0 0.2 0.2 {}
+N 360 280 360 340 {lab=IN}
+N 360 340 380 340 {lab=IN}
+N 420 340 460 340 {lab=VSS}
+C {lab_pin.sym} 460 340 0 1 {name=l4 lab=VSS}
+N 420 370 420 400 {lab=n1}
+N 420 400 420 430 {lab=n1}
+
+C {sky130_fd_pr/pfet_01v8.sym} 760 190 2 1 {name=MP3 model=pfet_01v8 spiceprefix=X W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {sets the falling threshold} 910 182 0 0 0.2 0.2 {}
+N 420 160 780 160 {lab=p1}
+C {lab_wire.sym} 600 160 0 0 {name=l5 lab=p1}
+N 780 190 820 190 {lab=VDD}
+C {lab_pin.sym} 820 190 0 1 {name=l6 lab=VDD}
+N 780 220 780 240 {lab=VSS}
+C {lab_pin.sym} 780 240 0 1 {name=l7 lab=VSS}
+N 720 190 720 280 {lab=outb}
+N 720 190 740 190 {lab=outb}
+
+C {sky130_fd_pr/nfet_01v8.sym} 760 370 2 1 {name=MN3 model=nfet_01v8 spiceprefix=X W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {sets the rising threshold} 910 362 0 0 0.2 0.2 {}
+N 420 400 780 400 {lab=n1}
+C {lab_wire.sym} 600 400 0 0 {name=l8 lab=n1}
+N 780 370 820 370 {lab=VSS}
+C {lab_pin.sym} 820 370 0 1 {name=l9 lab=VSS}
+N 780 340 780 320 {lab=VDD}
+C {lab_pin.sym} 780 320 0 1 {name=l10 lab=VDD}
+N 720 280 720 370 {lab=outb}
+N 720 370 740 370 {lab=outb}
+N 420 280 720 280 {lab=outb}
+N 720 280 1120 280 {lab=outb}
+C {lab_wire.sym} 1000 280 0 0 {name=l11 lab=outb}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1160 220 0 0 {name=MP6 model=pfet_01v8 spiceprefix=X W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {NAND3 of outb, EN and back} 1290 212 0 0 0.2 0.2 {}
+N 1180 0 1180 190 {lab=VDD}
+N 1180 220 1220 220 {lab=VDD}
+C {lab_pin.sym} 1220 220 0 1 {name=l12 lab=VDD}
+N 1120 220 1120 280 {lab=outb}
+N 1120 220 1140 220 {lab=outb}
+N 1180 250 1180 280 {lab=pulse}
+N 1180 280 1180 310 {lab=pulse}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1560 220 0 0 {name=MP7 model=pfet_01v8 spiceprefix=X W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {NAND3 of outb, EN and back} 1690 212 0 0 0.2 0.2 {}
+N 1580 0 1580 190 {lab=VDD}
+N 1500 220 1540 220 {lab=EN}
+C {lab_pin.sym} 1500 220 0 0 {name=l13 lab=EN}
+N 1580 220 1620 220 {lab=VDD}
+C {lab_pin.sym} 1620 220 0 1 {name=l14 lab=VDD}
+N 1580 250 1580 280 {lab=pulse}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1960 220 0 0 {name=MP8 model=pfet_01v8 spiceprefix=X W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {NAND3 of outb, EN and back} 2090 212 0 0 0.2 0.2 {}
+N 1980 0 1980 190 {lab=VDD}
+N 1900 220 1940 220 {lab=back}
+C {lab_pin.sym} 1900 220 0 0 {name=l15 lab=back}
+N 1980 220 2020 220 {lab=VDD}
+C {lab_pin.sym} 2020 220 0 1 {name=l16 lab=VDD}
+N 1980 250 1980 280 {lab=pulse}
+N 1180 280 1580 280 {lab=pulse}
+N 1580 280 1980 280 {lab=pulse}
+N 1980 280 2320 280 {lab=pulse}
+C {lab_wire.sym} 2200 280 0 0 {name=l17 lab=pulse}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1160 340 0 0 {name=MN10 model=nfet_01v8 spiceprefix=X W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {NAND3 of outb, EN and back, three in series
+at three times the minimum width} 1290 324 0 0 0.2 0.2 {}
+N 1120 280 1120 340 {lab=outb}
+N 1120 340 1140 340 {lab=outb}
+N 1180 340 1220 340 {lab=VSS}
+C {lab_pin.sym} 1220 340 0 1 {name=l18 lab=VSS}
+N 1180 370 1180 410 {lab=s1}
+C {lab_wire.sym} 1180 390 0 1 {name=l19 lab=s1}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1160 440 0 0 {name=MN11 model=nfet_01v8 spiceprefix=X W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {NAND3 of outb, EN and back, three in series
+at three times the minimum width} 1290 424 0 0 0.2 0.2 {}
+N 1100 440 1140 440 {lab=EN}
+C {lab_pin.sym} 1100 440 0 0 {name=l20 lab=EN}
+N 1180 440 1220 440 {lab=VSS}
+C {lab_pin.sym} 1220 440 0 1 {name=l21 lab=VSS}
+N 1180 470 1180 510 {lab=s2}
+C {lab_wire.sym} 1180 490 0 1 {name=l22 lab=s2}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1160 540 0 0 {name=MN12 model=nfet_01v8 spiceprefix=X W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {NAND3 of outb, EN and back, three in series
+at three times the minimum width} 1290 524 0 0 0.2 0.2 {}
+N 1100 540 1140 540 {lab=back}
+C {lab_pin.sym} 1100 540 0 0 {name=l23 lab=back}
+N 1180 540 1220 540 {lab=VSS}
+C {lab_pin.sym} 1220 540 0 1 {name=l24 lab=VSS}
+N 1180 570 1180 620 {lab=VSS}
+
+C {lab_pin.sym} 200 820 0 0 {name=l25 lab=VDD}
+N 200 820 3200 820 {lab=VDD}
+C {lab_pin.sym} 200 1540 0 0 {name=l26 lab=VSS}
+N 200 1540 3200 1540 {lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2560 900 0 0 {name=MP9 model=pfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {NAND2 of relb and pulse} 2690 892 0 0 0.2 0.2 {}
+N 2580 820 2580 870 {lab=VDD}
+N 2580 900 2620 900 {lab=VDD}
+C {lab_pin.sym} 2620 900 0 1 {name=l27 lab=VDD}
+N 2520 900 2520 960 {lab=relb}
+N 2520 900 2540 900 {lab=relb}
+N 2580 930 2580 960 {lab=back}
+N 2580 960 2580 990 {lab=back}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2960 900 0 0 {name=MP10 model=pfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {NAND2 of relb and pulse} 3090 892 0 0 0.2 0.2 {}
+N 2980 820 2980 870 {lab=VDD}
+N 2900 900 2940 900 {lab=pulse}
+C {lab_pin.sym} 2900 900 0 0 {name=l28 lab=pulse}
+N 2980 900 3020 900 {lab=VDD}
+C {lab_pin.sym} 3020 900 0 1 {name=l29 lab=VDD}
+N 2980 930 2980 960 {lab=back}
+N 2580 960 2980 960 {lab=back}
+N 2980 960 3120 960 {lab=back}
+C {lab_pin.sym} 3120 960 0 1 {name=l30 lab=back}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2560 1020 0 0 {name=MN13 model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {NAND2 of relb and pulse} 2690 1012 0 0 0.2 0.2 {}
+N 2520 960 2520 1020 {lab=relb}
+N 2520 1020 2540 1020 {lab=relb}
+N 2580 1020 2620 1020 {lab=VSS}
+C {lab_pin.sym} 2620 1020 0 1 {name=l31 lab=VSS}
+N 2580 1050 2580 1090 {lab=s3}
+C {lab_wire.sym} 2580 1070 0 1 {name=l32 lab=s3}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2560 1120 0 0 {name=MN14 model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {NAND2 of relb and pulse} 2690 1112 0 0 0.2 0.2 {}
+N 2500 1120 2540 1120 {lab=pulse}
+C {lab_pin.sym} 2500 1120 0 0 {name=l33 lab=pulse}
+N 2580 1120 2620 1120 {lab=VSS}
+C {lab_pin.sym} 2620 1120 0 1 {name=l34 lab=VSS}
+N 2580 1150 2580 1540 {lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8.sym} 620 900 0 0 {name=MP5 model=pfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {fills CH in the microseconds
+between pulses} 770 882 0 0 0.2 0.2 {}
+N 640 820 640 870 {lab=VDD}
+N 560 900 600 900 {lab=pulse}
+C {lab_pin.sym} 560 900 0 0 {name=l35 lab=pulse}
+N 640 900 680 900 {lab=VDD}
+C {lab_pin.sym} 680 900 0 1 {name=l36 lab=VDD}
+N 640 930 640 960 {lab=hold}
+N 640 960 640 980 {lab=hold}
+
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 1010 0 0 {name=RH1 model=res_high_po_0p35 spiceprefix=X L=257 mult=1}
+T {about 1 MOhm in four pieces} 760 1002 0 0 0.2 0.2 {}
+N 590 1010 620 1010 {lab=VSS}
+C {lab_pin.sym} 590 1010 0 0 {name=l37 lab=VSS}
+N 640 1040 640 1070 {lab=r1}
+C {lab_wire.sym} 640 1055 0 0 {name=l38 lab=r1}
+
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 1100 0 0 {name=RH2 model=res_high_po_0p35 spiceprefix=X L=257 mult=1}
+N 590 1100 620 1100 {lab=VSS}
+C {lab_pin.sym} 590 1100 0 0 {name=l39 lab=VSS}
+N 640 1130 640 1160 {lab=r2}
+C {lab_wire.sym} 640 1145 0 0 {name=l40 lab=r2}
+
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 1190 0 0 {name=RH3 model=res_high_po_0p35 spiceprefix=X L=257 mult=1}
+N 590 1190 620 1190 {lab=VSS}
+C {lab_pin.sym} 590 1190 0 0 {name=l41 lab=VSS}
+N 640 1220 640 1250 {lab=r3}
+C {lab_wire.sym} 640 1235 0 0 {name=l42 lab=r3}
+
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 1280 0 0 {name=RH4 model=res_high_po_0p35 spiceprefix=X L=257 mult=1}
+N 590 1280 620 1280 {lab=VSS}
+C {lab_pin.sym} 590 1280 0 0 {name=l43 lab=VSS}
+N 640 1310 640 1340 {lab=rbot}
+C {lab_wire.sym} 640 1325 0 0 {name=l44 lab=rbot}
+
+C {sky130_fd_pr/nfet_01v8.sym} 620 1370 0 0 {name=MN5 model=nfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {a few kOhm against RH} 770 1362 0 0 0.2 0.2 {}
+N 560 1370 600 1370 {lab=pulse}
+C {lab_pin.sym} 560 1370 0 0 {name=l45 lab=pulse}
+N 640 1370 680 1370 {lab=VSS}
+C {lab_pin.sym} 680 1370 0 1 {name=l46 lab=VSS}
+N 640 1400 640 1430 {lab=ren}
+C {lab_wire.sym} 640 1415 0 0 {name=l47 lab=ren}
+
+C {sky130_fd_pr/nfet_01v8.sym} 620 1460 0 0 {name=MN6 model=nfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {opens RH while EN is low, so the
+parked node draws no current} 770 1444 0 0 0.2 0.2 {}
+N 560 1460 600 1460 {lab=EN}
+C {lab_pin.sym} 560 1460 0 0 {name=l48 lab=EN}
+N 640 1460 680 1460 {lab=VSS}
+C {lab_pin.sym} 680 1460 0 1 {name=l49 lab=VSS}
+N 640 1490 640 1540 {lab=VSS}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1050 0 0 {name=CH model=cap_mim_m3_1 spiceprefix=X W=12 L=12 MF=1}
+T {about 290 fF, a pulse of 212 ns at tt
+and 150 ns at ff, 105 C, 1.98 V, where
+the comparator stays high 99 ns} 1480 1030 0 0 0.2 0.2 {}
+N 640 960 1120 960 {lab=hold}
+N 1120 960 1360 960 {lab=hold}
+N 1360 960 1360 1020 {lab=hold}
+N 1360 1080 1360 1540 {lab=VSS}
+C {lab_wire.sym} 1280 960 0 0 {name=l50 lab=hold}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 900 0 0 {name=MDP model=pfet_01v8_lvt spiceprefix=X W=1.5 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {with MDN, a threshold near a fixed
+share of VDD, so the hold alone moves
+under 2 ns over 1.62 to 1.98 V} 1890 868 0 0 0.2 0.2 {}
+N 1780 820 1780 870 {lab=VDD}
+N 1780 900 1820 900 {lab=VDD}
+C {lab_pin.sym} 1820 900 0 1 {name=l51 lab=VDD}
+N 1360 960 1720 960 {lab=hold}
+N 1720 900 1720 960 {lab=hold}
+N 1720 900 1740 900 {lab=hold}
+N 1780 930 1780 960 {lab=rel}
+N 1780 960 1780 990 {lab=rel}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 1020 0 0 {name=MDN model=nfet_01v8_lvt spiceprefix=X W=1.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {long: at 0.15 um the threshold fell
+from 48% to 44% of VDD over 1.62 to
+1.98 V (ss, -40 C)} 1890 1008 0 0 0.2 0.2 {}
+N 1720 960 1720 1020 {lab=hold}
+N 1720 1020 1740 1020 {lab=hold}
+N 1780 1020 1820 1020 {lab=VSS}
+C {lab_pin.sym} 1820 1020 0 1 {name=l52 lab=VSS}
+N 1780 1050 1780 1540 {lab=VSS}
+N 1780 960 2120 960 {lab=rel}
+C {lab_wire.sym} 2080 960 0 0 {name=l53 lab=rel}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2160 900 0 0 {name=MP11 model=pfet_01v8 spiceprefix=X W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {squares the slow edge of rel} 2290 892 0 0 0.2 0.2 {}
+N 2180 820 2180 870 {lab=VDD}
+N 2180 900 2220 900 {lab=VDD}
+C {lab_pin.sym} 2220 900 0 1 {name=l54 lab=VDD}
+N 2120 900 2120 960 {lab=rel}
+N 2120 900 2140 900 {lab=rel}
+N 2180 930 2180 960 {lab=relb}
+N 2180 960 2180 990 {lab=relb}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2160 1020 0 0 {name=MN15 model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {squares the slow edge of rel} 2290 1012 0 0 0.2 0.2 {}
+N 2120 960 2120 1020 {lab=rel}
+N 2120 1020 2140 1020 {lab=rel}
+N 2180 1020 2220 1020 {lab=VSS}
+C {lab_pin.sym} 2220 1020 0 1 {name=l55 lab=VSS}
+N 2180 1050 2180 1540 {lab=VSS}
+N 2180 960 2520 960 {lab=relb}
+C {lab_wire.sym} 2480 960 0 0 {name=l56 lab=relb}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1100 900 0 0 {name=MPEN model=pfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {parks the hold node at VDD} 1230 892 0 0 0.2 0.2 {}
+N 1120 820 1120 870 {lab=VDD}
+N 1040 900 1080 900 {lab=EN}
+C {lab_pin.sym} 1040 900 0 0 {name=l57 lab=EN}
+N 1120 900 1160 900 {lab=VDD}
+C {lab_pin.sym} 1160 900 0 1 {name=l58 lab=VDD}
+N 1120 930 1120 960 {lab=hold}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2360 220 0 0 {name=MP12 model=pfet_01v8 spiceprefix=X W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {buffer} 2490 212 0 0 0.2 0.2 {}
+N 2380 0 2380 190 {lab=VDD}
+N 2380 220 2420 220 {lab=VDD}
+C {lab_pin.sym} 2420 220 0 1 {name=l59 lab=VDD}
+N 2320 220 2320 280 {lab=pulse}
+N 2320 220 2340 220 {lab=pulse}
+N 2380 250 2380 280 {lab=pulse_b}
+N 2380 280 2380 310 {lab=pulse_b}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2360 340 0 0 {name=MN16 model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {buffer} 2490 332 0 0 0.2 0.2 {}
+N 2320 280 2320 340 {lab=pulse}
+N 2320 340 2340 340 {lab=pulse}
+N 2380 340 2420 340 {lab=VSS}
+C {lab_pin.sym} 2420 340 0 1 {name=l60 lab=VSS}
+N 2380 370 2380 620 {lab=VSS}
+N 2380 280 2600 280 {lab=pulse_b}
+C {lab_wire.sym} 2540 280 0 0 {name=l61 lab=pulse_b}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2640 220 0 0 {name=MP4 model=pfet_01v8 spiceprefix=X W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {drives the discharge gate
+and the divider clock} 2770 200 0 0 0.2 0.2 {}
+N 2660 0 2660 190 {lab=VDD}
+N 2660 220 2700 220 {lab=VDD}
+C {lab_pin.sym} 2700 220 0 1 {name=l62 lab=VDD}
+N 2600 220 2600 280 {lab=pulse_b}
+N 2600 220 2620 220 {lab=pulse_b}
+N 2660 250 2660 280 {lab=OUT}
+N 2660 280 2660 310 {lab=OUT}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2640 340 0 0 {name=MN4 model=nfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {drives the discharge gate
+and the divider clock} 2770 332 0 0 0.2 0.2 {}
+N 2600 280 2600 340 {lab=pulse_b}
+N 2600 340 2620 340 {lab=pulse_b}
+N 2660 340 2700 340 {lab=VSS}
+C {lab_pin.sym} 2700 340 0 1 {name=l63 lab=VSS}
+N 2660 370 2660 620 {lab=VSS}
+N 2660 280 2900 280 {lab=OUT}
+
+T {estimated wire loads} 330 1600 0 0 0.3 0.3 {}
+C {lab_pin.sym} 340 1760 0 0 {name=l64 lab=VSS}
+N 340 1760 2680 1760 {lab=VSS}
+C {capa.sym} 400 1730 0 0 {name=Cw1 m=1 value=3.0f footprint=1206 device="wire load"}
+N 400 1680 400 1700 {lab=back}
+C {lab_pin.sym} 400 1680 0 0 {name=l65 lab=back}
+C {capa.sym} 540 1730 0 0 {name=Cw2 m=1 value=3.4f footprint=1206 device="wire load"}
+N 540 1680 540 1700 {lab=hold}
+C {lab_pin.sym} 540 1680 0 0 {name=l66 lab=hold}
+C {capa.sym} 680 1730 0 0 {name=Cw3 m=1 value=2.2f footprint=1206 device="wire load"}
+N 680 1680 680 1700 {lab=n1}
+C {lab_pin.sym} 680 1680 0 0 {name=l67 lab=n1}
+C {capa.sym} 820 1730 0 0 {name=Cw4 m=1 value=3.4f footprint=1206 device="wire load"}
+N 820 1680 820 1700 {lab=outb}
+C {lab_pin.sym} 820 1680 0 0 {name=l68 lab=outb}
+C {capa.sym} 960 1730 0 0 {name=Cw5 m=1 value=2.2f footprint=1206 device="wire load"}
+N 960 1680 960 1700 {lab=p1}
+C {lab_pin.sym} 960 1680 0 0 {name=l69 lab=p1}
+C {capa.sym} 1100 1730 0 0 {name=Cw6 m=1 value=5.0f footprint=1206 device="wire load"}
+N 1100 1680 1100 1700 {lab=pulse}
+C {lab_pin.sym} 1100 1680 0 0 {name=l70 lab=pulse}
+C {capa.sym} 1240 1730 0 0 {name=Cw7 m=1 value=2.6f footprint=1206 device="wire load"}
+N 1240 1680 1240 1700 {lab=pulse_b}
+C {lab_pin.sym} 1240 1680 0 0 {name=l71 lab=pulse_b}
+C {capa.sym} 1380 1730 0 0 {name=Cw8 m=1 value=1.8f footprint=1206 device="wire load"}
+N 1380 1680 1380 1700 {lab=r1}
+C {lab_pin.sym} 1380 1680 0 0 {name=l72 lab=r1}
+C {capa.sym} 1520 1730 0 0 {name=Cw9 m=1 value=1.8f footprint=1206 device="wire load"}
+N 1520 1680 1520 1700 {lab=r2}
+C {lab_pin.sym} 1520 1680 0 0 {name=l73 lab=r2}
+C {capa.sym} 1660 1730 0 0 {name=Cw10 m=1 value=1.8f footprint=1206 device="wire load"}
+N 1660 1680 1660 1700 {lab=r3}
+C {lab_pin.sym} 1660 1680 0 0 {name=l74 lab=r3}
+C {capa.sym} 1800 1730 0 0 {name=Cw11 m=1 value=1.8f footprint=1206 device="wire load"}
+N 1800 1680 1800 1700 {lab=rbot}
+C {lab_pin.sym} 1800 1680 0 0 {name=l75 lab=rbot}
+C {capa.sym} 1940 1730 0 0 {name=Cw12 m=1 value=2.6f footprint=1206 device="wire load"}
+N 1940 1680 1940 1700 {lab=rel}
+C {lab_pin.sym} 1940 1680 0 0 {name=l76 lab=rel}
+C {capa.sym} 2080 1730 0 0 {name=Cw13 m=1 value=2.6f footprint=1206 device="wire load"}
+N 2080 1680 2080 1700 {lab=relb}
+C {lab_pin.sym} 2080 1680 0 0 {name=l77 lab=relb}
+C {capa.sym} 2220 1730 0 0 {name=Cw14 m=1 value=1.8f footprint=1206 device="wire load"}
+N 2220 1680 2220 1700 {lab=ren}
+C {lab_pin.sym} 2220 1680 0 0 {name=l78 lab=ren}
+C {capa.sym} 2360 1730 0 0 {name=Cw15 m=1 value=1.8f footprint=1206 device="wire load"}
+N 2360 1680 2360 1700 {lab=s1}
+C {lab_pin.sym} 2360 1680 0 0 {name=l79 lab=s1}
+C {capa.sym} 2500 1730 0 0 {name=Cw16 m=1 value=1.8f footprint=1206 device="wire load"}
+N 2500 1680 2500 1700 {lab=s2}
+C {lab_pin.sym} 2500 1680 0 0 {name=l80 lab=s2}
+C {capa.sym} 2640 1730 0 0 {name=Cw17 m=1 value=1.8f footprint=1206 device="wire load"}
+N 2640 1680 2640 1700 {lab=s3}
+C {lab_pin.sym} 2640 1680 0 0 {name=l81 lab=s3}
