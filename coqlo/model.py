@@ -298,7 +298,7 @@ def measure(bench):
     return {
         "generated_by": "python3 -m coqlo.model, the model bench of signoff/coqlo.toml; make model-params copies it into coqlo/params",
         "corner": bench.corner,
-        "netlist": str(bench.netlist),
+        "netlist": os.path.relpath(bench.netlist, bench.root),
         "extracted": bench.extracted,
         "commit": bench.commit,
         "code": code,
