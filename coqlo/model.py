@@ -384,8 +384,7 @@ def terms_at(grid, temperature, supply):
     def fit(values):
         return float(np.polyval(np.polyfit(TEMPERATURES, values, 2), temperature))
     centre = grid[REFERENCE]
-    scale = fit([current(row, 32) for row in rows]) / current(centre, 32)
-    table = {"0": {code: value * scale for code, value in centre.current_ua["0"].items()}}
+    table = {"0": {code: fit([current(row, code) for row in rows]) for code in range(CODES)}}
     return Terms(temperature, supply, table, fit([row.cap_pf for row in rows]), centre.offset_mv,
                  fit([row.delay_ns for row in rows]), fit([row.pulse_ns for row in rows]),
                  fit([row.cmp_high_ns for row in rows]), fit([row.restart_mv for row in rows]))
