@@ -239,6 +239,11 @@ def filled(full, sparse):
     return {code: value * float(np.interp(code, codes, ratios)) for code, value in full.items()}
 
 
+def stop_us(terms, code):
+    """Run time for three ramps after enable, with most of a fourth to spare, and at most the deck's own."""
+    return min(28.0, 2 + 3.8 * half_period_ns(terms, code) / 1e3)
+
+
 def merged(*tables):
     result = {}
     for table in tables:
@@ -266,13 +271,13 @@ def measure(bench):
         guess, _ = trim(rough)
         low = min(max(guess - NEIGHBOUR, 0), CODES - 1 - 2 * NEIGHBOUR)
         pair = (low, low + 2 * NEIGHBOUR)
-        stop = 1 + 3.5 * 2 * half_period_ns(rough, low) / 2e3
+        stop = stop_us(rough, low)
         runs = [pool.submit(bench.core_run, REFERENCE, f"core_{code}", code, None, stop) for code in pair]
         centre = fitted_terms(REFERENCE, currents, [(code, run.result()) for code, run in zip(pair, runs)])
         code, model_khz = trim(centre)
 
         # the whole macro at the model's code, the other temperatures and supplies, and mismatch
-        stop = 1 + 3.5 * 2 * half_period_ns(centre, code) / 2e3 * 1.1
+        stop = stop_us(centre, code)
         points = [(t, v) for t in TEMPERATURES for v in SUPPLIES]
         sparse = {"code_step": SPARSE_STEP, "end_offsets": 0}
         point_currents = {point: pool.submit(bench.currents, point, f"igen_{tag(point[0])}_{tag(point[1])}", sparse)
