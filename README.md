@@ -87,12 +87,14 @@ The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, t
 
 | Command | What it does |
 |---|---|
-| `make netlist` | writes the leaf schematics from xschem/src and netlists them to cells/ |
+| `make netlist` | netlists the leaf schematics in xschem/ to cells/, after writing the string's schematic with xschem/gen_rdac.py |
 | `make sim CORNER=ss VDD=1.62 TEMP=-40` | runs the whole macro on transistors at code 32 and prints frequency, duty cycle and supply current |
 | `make trim CORNER=ff VREF_ERR=+2.5` | runs the trim search in d_cosim against the transistor oscillator and prints the code, both reference pins and the trimmed frequency |
 | `make mc SEEDS=30` | runs fixed-seed mismatch on the comparator and the current generator, and prints the charging current's sigma (i_ua) |
 | `make layout pex` | draws the core with layout/coqlo_core.tcl into build/layout, runs DRC (Magic and the kit's KLayout deck), netgen LVS and extraction with each drawn leaf's own row, then reruns the dac, drift and trim benches on the extracted core |
 | `make crossings` | runs the osc, startup, dac, loop, comp and igen benches at the crossings of the specification's ranges (crossings/coqlo_crossings.toml), outside CI; doc/crossings.md keeps the results |
+| `python -m coqlo.model sweep --codes 0:63 --temp -40:105` | prints the model's frequency per code at each corner, the drift at the trimmed code over temperature and supply, and the trim yield over 1000 mismatch draws, from the parameters in coqlo/params |
+| `make model-params MODEL_RUN=build/signoff/coqlo` | copies the parameters that the model bench of a sign-off run wrote into coqlo/params |
 | `make test` | builds the netlists, the logic and the layout, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 `make sim`, `make trim` and `make mc` print each row with its limit and keep the exit status of `signoff sim`, which is non-zero when a printed row is missed at the corner that ran, even a row that the limits judge at tt only (main_typical at ss). Read the printed rows. `make test` passes when the verdict is SIGNOFF PASS or SIGNOFF OPEN, the latter meaning that everything that failed is listed in signoff/pending. A whole run took about 38 minutes on 8 cores.
@@ -101,14 +103,15 @@ The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, t
 
 | Folder | Contents |
 |---|---|
-| xschem/src | one device list per leaf cell, typed out into xschem/*.sch by xschem/mksch.py |
-| xschem/src/gen_rdac.py | types out the string and tap tree of coqlo_rdac.net |
+| xschem | the leaf schematics, drawn by hand with the reason for each size beside its device |
+| xschem/gen_rdac.py | writes xschem/coqlo_rdac.sch, the string and its tap tree, the one schematic typed out by a script |
 | spice | hand-written levels above the leaves: coqlo_igen, coqlo_core and the macro coqlo_osc |
 | layout | coqlo_core.tcl, the Magic script that draws coqlo_ota, coqlo_rdac, coqlo_mirror and coqlo_comp from the kit's device generators |
 | rtl | the trim logic and its d_cosim wrapper |
 | benches | one ngspice deck per row of the specification, and the bench fixtures |
-| coqlo | the drift command bench and its measurements |
+| coqlo | the drift and model command benches, the period model and its measurements |
+| coqlo/params | the model's parameters at tt, ss and ff, written by the model bench and copied by `make model-params`; each file names its commit and netlist |
 | tests | pytest tests of the Python package, with their inputs and the planted faults' patches in tests/cases |
 | signoff | the sign-off configuration (coqlo.toml, kind models), one configuration of kind analog for each drawn leaf, the specification's limits and the pending list |
 | crossings | the configuration of the crossing runs, which CI does not run |
-| doc | the design review, the failures met while building, the crossing results and the layout plot with its script |
+| doc | the datasheet, the design review, the failures met while building, the crossing results, and the plots with their scripts |

@@ -1,0 +1,145 @@
+# Coqlo datasheet
+
+Coqlo is a 100 kHz relaxation-oscillator hard macro for the wake-up timebase of a sensor chip, in SKY130 at 1.8 V. A current set by a 6-bit unary string of poly segments charges a MIM capacitor from zero up to the 0.6 V reference. When the ramp crosses it, a comparator fires a latched discharge pulse of fixed RC length, and a divide-by-two flip-flop makes a 50% clock out of the pulses. The string carries the 1:32 pair's PTAT voltage on top of VREF06, and an NMOS in deep triode at its foot trims the balance against the poly's temperature coefficient. The code is found once at production test by the trim logic, which counts a 16 MHz clock over four output periods and binary-searches the string.
+
+Every figure below names its run and its source. "Transistors, core extracted" means the whole macro in ngspice with the drawn core (OTA, string, mirror and comparator) from its extracted layout and the other leaves from their schematics with junction areas and estimated wire loads. "Model" means the period model of coqlo/model.py with parameters from its block runs. Each figure is given at the three sign-off corners unless it says otherwise:
+
+| Corner | Process | R and C | VDD | Temperature |
+|---|---|---|---|---|
+| tt | tt | typical | 1.8 V | 27 C |
+| ss | ss | high | 1.62 V | -40 C |
+| ff | ff | low | 1.98 V | 105 C |
+
+## Pins
+
+The IP is two blocks placed side by side: the analog macro coqlo_osc and the trim logic coqlo_trim.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VREF12 | input | 1.2 V from the chip's reference, gate loads only |
+| VREF06 | input | 0.6 V tap of the same reference, gate loads only |
+| EN | input | high to run; low turns the bias off, holds the ramp empty and resets the divider |
+| CLK_OUT | output | 100 kHz, 50% duty, rail to rail |
+| CLK_TRIM | input | 16 MHz during trim, stopped otherwise |
+| RST_N | input | asynchronous reset of the trim logic, active low |
+| START | input | a rising edge starts a search |
+| OVR, OVR_CODE[5:0] | input | forces OVR_CODE onto the string while OVR is high |
+| CODE[5:0] | output | the code in use |
+| DONE | output | high when a search has ended, until the next START or reset |
+
+The logic drives the macro's one-hot tap selects SEL_C[7:0] and SEL_F[7:0] (code = 8 coarse + fine) and reads CLK_OUT through a two-flop synchroniser. These nets stay inside the IP.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 105 | C |
+| VREF12, VREF06 error (together) | -2.5 | 0 | +2.5 | % |
+| VREF12 source impedance | | 2 | | kOhm |
+| CLK_TRIM during trim | | 16 | | MHz |
+| CLK_OUT load | | 50 fF and one sky130_fd_sc_hd__buf_2 | | |
+
+The benches feed the references from one ideal 1.2 V source offset by the error, VREF12 through 2 kOhm and VREF06 from a 2 x 50 kOhm divider.
+
+## Trim procedure
+
+The macro is trimmed once at 27 C and 1.8 V, on the reference it will run from.
+
+1. Power up with RST_N low, then release it. CODE holds 32 and DONE is low.
+2. Raise EN and wait at least 25 us, so that the first full period has passed.
+3. Run CLK_TRIM at 16 MHz with OVR low.
+4. Give START a rising edge. For bits 5 down to 0 the logic waits one output period, counts CLK_TRIM over four periods and keeps the bit when the count is above 640. Of the last kept and the last dropped trial it holds the code whose count is nearer 640, and raises DONE. A search takes about 350 us.
+5. Read CODE[5:0] once DONE is high and store it (fuses or non-volatile memory of the chip).
+6. Stop CLK_TRIM. On every later power-up, drive the stored code onto OVR_CODE and hold OVR high. OVR takes effect at once and needs no clock.
+
+A new START restarts the search at any time. RST_N low returns the logic to code 32 with DONE low.
+
+## Code range and frequency per code
+
+A higher code selects a shorter string and a higher frequency. The 63 segments are geometric, so every step is about 0.88% at every code.
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Frequency at code 0 | 75.56 kHz | 60.84 kHz | 96.71 kHz | model, run of 8344f82 |
+| Frequency at code 63 | 128.15 kHz | 103.06 kHz | 164.21 kHz | model, run of 8344f82 |
+| Frequency at code 32, 27 C, 1.8 V | 98.99 kHz | | | transistors, core extracted, run of 543d619 |
+| Smallest and largest step of the charging current | 0.881%, 0.883% | 0.882%, 0.885% | 0.867%, 0.875% | transistors, core extracted, run of 543d619 |
+| Range above and below code 32 | +31.3%, -24.5% | +31.4%, -24.5% | +31.0%, -24.3% | transistors, core extracted, run of 543d619 |
+| Code held by the trim (reference at -2.5% and +2.5%) | 33 to 34 | 59 to 60 | 3 to 4 | transistors, core extracted, run of 543d619 |
+
+The trim keeps three to four codes in hand at each end of the range over the corners. The frequency for every code at each corner is printed by `python -m coqlo.model sweep --codes 0:63`.
+
+![Frequency against code](codes.png)
+
+## Residual error after trim
+
+The trim bench runs the logic in d_cosim against the whole macro with the 16 MHz clock and reads the frequency at the code it holds. The error is half a step (0.44%) plus one count (0.16%) at worst by design.
+
+| Reference error | tt | ss | ff |
+|---|---|---|---|
+| -2.5% | +0.23% | +0.10% | -0.31% |
+| +2.5% | +0.26% | +0.15% | -0.33% |
+
+Limit: within 0.75% at every corner. Transistors, core extracted, run of 543d619.
+
+![Trim error](trim.png)
+
+## Drift
+
+The drift bench trims at 27 C and 1.8 V by the logic's own search, then runs the whole macro at that code at -40, 27 and 105 C and 1.62, 1.8 and 1.98 V of the corner's process.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Highest drift | +0.01% | +0.05% | +0.82% (105 C, 1.62 V) |
+| Lowest drift | -0.56% | -0.64% (-40 C, 1.62 V) | -0.63% |
+| Supply span, 1.62 to 1.98 V | 0.08% | 0.22% | 0.18% |
+
+Limit: within 2.5% (stretch aim 1%). Transistors, core extracted, run of 543d619.
+
+![Frequency against temperature](drift.png)
+
+## Trim yield
+
+Local mismatch moves a die's frequency before trim. The model bench measures it by seeded block runs at each corner: the charging current's sigma over 30 seeds and the comparator and shaper delay's sigma over 8 seeds of the whole core. The model then draws 1000 dies, runs the logic's search on each (with a random clock phase in every count) and counts the dies held within 0.75%.
+
+| Corner | Current sigma | Delay sigma | Yield, reference -2.5% | Yield, reference +2.5% | Worst error |
+|---|---|---|---|---|---|
+| tt | 0.88% | 8.3 ns | 100% | 100% | 0.51% |
+| ss | 0.90% | 8.2 ns | 100% | 100% | 0.50% |
+| ff | 0.87% | 8.4 ns | 100% | 100% | 0.52% |
+
+Model, parameters from the run of 8344f82. The model's trimmed frequency agrees with the whole macro at the same code within 0.016% (model_agreement, limit 1%).
+
+## Supply current
+
+11.25 uA at tt, 1.8 V, 27 C, oscillating at code 32 (transistors, core extracted, run of 543d619; limit 15 uA). With EN low the macro draws 13 nA at tt (schematic osc runs).
+
+## Start-up
+
+The first full output period ends within 17.8 us of EN rising, at the code nearest 100 kHz (ss; 17.2 us at tt and 16.5 us at ff; limit 25 us). The shortest CLK_OUT high or low time from the first rising edge on is 4.9 us, so no runt reaches the load. Transistors, core extracted, run of 543d619.
+
+## Jitter
+
+The cycle jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter bench integrates the .noise of the comparator and of the current generator over the ramp and refers it to time through the ramp's slope. The estimate is 147 ppm rms at tt, 146 ppm at ss and 152 ppm at ff (run of 543d619), against a stretch aim of 50 ppm. The charging current's noise on 4.7 pC per ramp dominates.
+
+## Comparison
+
+The table sets Coqlo beside the RC oscillator of "Low power consumption, high precision RC oscillator for power monitoring chip" (Application of Electronic Technique, 2022, section 2 and table 1), which uses the same single-comparator period T = 2(t1 + tr + tau) and the same MOS on-resistance compensation of the poly resistor.
+
+| Figure | Coqlo | Reference paper |
+|---|---|---|
+| Process | SKY130, 130 nm | 0.35 um BCD |
+| Frequency | 100 kHz | 11.6 kHz |
+| Supply | 1.62 to 1.98 V | 2.5 to 5.5 V |
+| Temperature | -40 to 105 C | -40 to 125 C |
+| Trim | 6 bits, 0.88% per step, by an on-chip search | 5 bits by fuses, 0.3% per step |
+| Frequency error over temperature | -0.64% to +0.82% (worst corner, after trim) | -0.3% to +0.79% of the period |
+| Supply sensitivity | 0.6%/V (0.22% over 0.36 V, ss) | 0.31%/V |
+| Current | 11.3 uA at 1.8 V (20 uW) | 5.1 uA at most (28.6 uW) |
+| Source of the figures | transistors over three process corners, core extracted | Spectre simulation, typical process |
+
+The paper's supply range is wider and its current lower. Coqlo's figures hold at the slow and fast process corners with the extracted core, and its search trims the part at test without fuses.
+
+![The drawn core](core_layout.png)
