@@ -136,3 +136,27 @@ Seen: with the trim bench's 16 MHz clock given edges of 10 ns or of half its per
 Cause: without a breakpoint on each clock edge, the simulator sometimes rejected a time step after the logic had already taken an event inside it.
 
 Fix: the clock keeps its 2 ns edges, whose corners are breakpoints, and the run time stays as it was. Listing the drift bench first in the sign-off configuration did not make it start sooner either (signoff/pending, ci-budget).
+
+## A model whose comparator was not loaded like the core
+
+Seen: the first model took its ramp, comparator and shaper terms from a block run in which an ideal test current charged the ramp and a copy of the mirror's input side biased the comparator. At code 32, tt, it gave 102.4 kHz against 100.0 kHz for the whole macro (schematic). From the ramp's crossing of VREF06 to the discharge pulse took 205 ns in the block run and 89 ns in the macro, and the ramp rose 28 mV in its first 100 ns against 12 mV.
+
+Cause: VREF06 in the block run had only its decoupling capacitor. In the core it also carries the OTA's 1:32 pair, whose gates hold it, so there the comparator's kick moved VREF06 by 2 mV instead of 9 mV. The ideal source also missed the mirror's slow start after each discharge.
+
+Fix: the timing terms come from short runs of the whole core at two codes on either side of the trimmed one, with the charging current per code from the current generator at DC. The model then agrees with the macro within 0.016% at tt, ss and ff (model bench, run of commit 8344f82).
+
+## A core run that ended before its third ramp
+
+Seen: with the mirror-width fault applied, the model bench failed at tt because the core run at code 16 ended at 19.4 us, just before the third ramp fired.
+
+Cause: the run time was 1 us plus 3.5 estimated half periods, which has no room for the start-up.
+
+Fix: the run time is 2 us plus 3.8 half periods (at most 28 us). The bench then ran, and the fault moved the model's current at code 32 from 1.0018 to 1.1029 uA and its trimmed code from 33 to 22.
+
+## The sweep's drift off by 0.2% at ff
+
+Seen: the sweep printed +0.61% at ff, 105 C, 1.62 V, where the core runs of the same model bench give +0.83%.
+
+Cause: the sweep scaled the current of every code by the temperature ratio of code 32, while the capacitance at that point had been worked out with the current of the trimmed code (code 4).
+
+Fix: the current of each code is fitted over temperature on its own. The sweep then gives +0.84% there.
