@@ -1,4 +1,4 @@
-# Trim logic: co-simulation object and the trim bench
+# Trim logic: co-simulation object, benches and the OpenROAD flow
 
 # Keep "all" as the default goal, since this fragment is read before it.
 ifeq ($(.DEFAULT_GOAL),)
@@ -8,7 +8,7 @@ endif
 LOGIC_SOURCES := rtl/coqlo_trim.sv rtl/coqlo_trim_cosim.sv
 LOGIC_OBJECT := build/logic/coqlo_trim_cosim.vvp
 
-.PHONY: logic trim
+.PHONY: logic trim logic-bench flow
 
 logic: $(LOGIC_OBJECT)
 
@@ -18,3 +18,10 @@ $(LOGIC_OBJECT): $(LOGIC_SOURCES)
 
 trim: netlist logic
 	signoff sim signoff/coqlo.toml trim --corner $(CORNER) --at vref_err=$(VREF_ERR)
+
+logic-bench:
+	@mkdir -p build/logic/bench
+	SIGNOFF_DIR=build/logic/bench $(PYTHON) -m coqlo.logic
+
+flow:
+	bash flow/run.sh

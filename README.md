@@ -83,7 +83,7 @@ signoff/pending lists every row that is not met and every part that is not built
 
 ## Getting started
 
-The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, the SKY130 PDK under $PDK_ROOT (sky130A), Python 3.11 or later with numpy, scipy and pytest, and `signoff`, the project's sign-off command. Only a SIGNOFF PASS from `signoff run` is signed off. `.ci/run` installs the Python packages and the few system packages it needs, then runs the test command below.
+The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME (/opt/orfs/flow when unset), Magic, Netgen, KLayout, the SKY130 PDK under $PDK_ROOT (sky130A), Python 3.11 or later with numpy, scipy and pytest (matplotlib only for the plots), and `signoff`, the project's sign-off command. Only a SIGNOFF PASS from `signoff run` is signed off. `.ci/run` installs the Python packages and the few system packages it needs, then runs the test command below.
 
 | Command | What it does |
 |---|---|
@@ -95,6 +95,9 @@ The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, t
 | `make crossings` | runs the osc, startup, dac, loop, comp and igen benches at the crossings of the specification's ranges (crossings/coqlo_crossings.toml), outside CI; doc/crossings.md keeps the results |
 | `python -m coqlo.model sweep --codes 0:63 --temp -40:105` | prints the model's frequency per code at each corner, the drift at the trimmed code over temperature and supply, and the trim yield over 1000 mismatch draws, from the parameters in coqlo/params |
 | `make model-params MODEL_RUN=build/signoff/coqlo` | copies the parameters that the model bench of a sign-off run wrote into coqlo/params |
+| `make logic-bench` | runs the trim logic's self-checking testbench around the model's period table and its reset test in Icarus, and prints failures and x_outputs |
+| `make flow` | takes the trim logic through the stock OpenROAD flow on sky130hd at 16 MHz into build/flow and prints violations and the worst setup and hold slack at the slow and fast corners with a 5% derate |
+| `python3 doc/plot_figures.py --run NAME` | redraws the datasheet's plots from a sign-off run folder and the model's parameters (needs matplotlib) |
 | `make test` | builds the netlists, the logic and the layout, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 `make sim`, `make trim` and `make mc` print each row with its limit and keep the exit status of `signoff sim`, which is non-zero when a printed row is missed at the corner that ran, even a row that the limits judge at tt only (main_typical at ss). Read the printed rows. `make test` passes when the verdict is SIGNOFF PASS or SIGNOFF OPEN, the latter meaning that everything that failed is listed in signoff/pending. A whole run took about 38 minutes on 8 cores.
