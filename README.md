@@ -52,11 +52,11 @@ Between the two, the logic drives the macro's one-hot tap selects SEL_C[7:0] and
 
 With EN high and CLK_TRIM running, a rising edge on START begins the search. For each of bits 5 down to 0 the logic waits one output period, counts CLK_TRIM over four periods and keeps the bit when the count is above 640, which means the oscillator is slow. Of the last kept and the last dropped trial it holds the one whose count is nearer 640, and raises DONE. When no bit was kept, a seventh trial counts code 0. A search takes about 350 us. OVR puts OVR_CODE on the decoders at any time, so a code stored elsewhere can be forced after power-up.
 
-Code 32 sits about 1.2 codes below 100 kHz at typical (98.99 kHz in the osc bench at tt, run of commit 543d619), because the slow and fast corners are not symmetric about typical, and the trim uses codes 3 to 60 over the corners. One code moves the frequency by about 0.88%.
+Code 32 sits about 1.2 codes below 100 kHz at typical (98.99 kHz in the osc bench at tt, CI run of commit 833cc5d), because the slow and fast corners are not symmetric about typical, and the trim uses codes 3 to 60 over the corners. One code moves the frequency by about 0.88%.
 
 ## Results
 
-The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of commit 543d619 on 2026-12-24 (verdict SIGNOFF OPEN, exit 0). The drawn core (coqlo_ota, coqlo_rdac, coqlo_mirror, coqlo_comp) is simulated from its extracted layout, capacitance only, and the other leaves from their schematics with junction areas and estimated wire loads; signoff labels such mixed runs "schematic". The model does not exist yet. Each row is judged at tt, ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 105 C, low R and C) unless its limit names one corner.
+The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of commit 833cc5d on 2026-12-24 with an empty HOME (verdict SIGNOFF PASS for coqlo and for each drawn leaf, exit 0). The drawn core (coqlo_ota, coqlo_rdac, coqlo_mirror, coqlo_comp) is simulated from its extracted layout, capacitance only, and the other leaves from their schematics with junction areas and estimated wire loads; signoff labels such mixed runs "schematic". Each row is judged at tt, ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 105 C, low R and C) unless its limit names one corner. The datasheet (doc/datasheet.md) gives the same figures for a chip team, with the trim procedure and plots.
 
 | Row | Limit | Worst, corner | Status |
 |---|---|---|---|
@@ -69,17 +69,25 @@ The figures below come from the whole sign-off run that `.ci/run` made on a clea
 | DAC range above and below mid-code (dac_range_up, dac_range_down) | at least 15% | +31.0%, -24.3% (ff) | met |
 | Comparator offset sigma, 30 samples (comp_offset) | at most 2 mV | 1.40 mV (tt) | met |
 | Charging-current drift, worst of 30 samples (igen_drift_high, igen_drift_low) | within 2% | +0.22%, -0.66% (tt) | met |
-| Supply current (supply_current) | at most 15 uA at tt | 11.25 uA | met |
+| Supply current (supply_current) | at most 15 uA at tt | 11.25 uA, macro alone | met, logic leakage not included (pending) |
 | First full period after EN (first_period) | at most 25 us | 17.76 us (ss) | met |
 | Loop phase margin, codes 0, 32, 63 (loop_phase_margin) | at least 60 deg | 64.1 deg (ff) | met |
 | Shortest CLK_OUT half period (clock_min_half, startup_min_half) | at least 2 us | 3.94 us, 4.92 us (ff) | met |
-| Model agreement, logic bench and reset, flow (model_agreement, logic_*, flow_*) |  | not built | open |
+| Model's trimmed frequency against the transistors' (model_agreement) | within 1% | +0.015% (ss), codes 33, 59, 4 | met |
+| Failed checks of the logic testbench (logic_bench) | 0 | 0 of 234 | met |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | met |
+| Routing, DRC and antenna violations of the logic (flow_violations) | 0 | 0 | met |
+| Worst setup and hold slack of the logic, 5% derate (flow_setup_slack, flow_hold_slack) | at least 0 | 34.22 ns (slow), 0.0995 ns (fast) | met |
 | Drift, stretch (drift_high_stretch, drift_low_stretch) | within 1% | +0.82% (ff), -0.64% (ss) | met (stretch) |
 | Cycle jitter, .noise estimate, stretch (cycle_jitter) | at most 50 ppm | 152.5 ppm (ff) | missed (stretch) |
 
-Each drawn leaf passes DRC (Magic and the kit's KLayout deck), LVS and its own row on the extracted cell in the same run: rdac_step_max, ota_dvgs, mirror_error and comp_offset_sys. The planted faults fault-loop-cap (misses loop_phase_margin) and fault-layout-via (fails the comparator's LVS) were both caught. The charging current's sigma at mid-code is 0.89% with the core extracted (igen, 30 seeds, tt, run of commit 733f201; the shaper change since does not reach that bench). The drift rows keep at least 1.68% of margin with the core extracted. Over 1.62 to 1.98 V the trimmed frequency moves by at most 0.08% at tt, 0.18% at ff and 0.22% at ss (drift bench, supply_span_pct). The trim keeps three codes in hand at each end (codes 3 at ff and 60 at ss), about 2.6% of frequency, which is about three sigma of the charging current's mismatch, so a die beyond that at ff or ss cannot be trimmed within 0.75%; the model will turn this into a trim yield. The whole run took 38 minutes on 8 cores and 238 CPU-minutes, over the 30-minute aim (see signoff/pending).
+Each drawn leaf passes DRC (Magic and the kit's KLayout deck), LVS and its own row on the extracted cell in the same run: rdac_step_max, ota_dvgs, mirror_error and comp_offset_sys. All four planted faults were caught: fault-loop-cap misses loop_phase_margin, fault-mirror-width misses main_typical, fault-logic-neighbour fails logic_bench, and fault-layout-via fails the comparator's LVS. With the mirror-width fault applied, the model bench's current at mid-code moves from 1.0018 to 1.1029 uA and its trimmed code from 33 to 22 (model bench at tt on a patched copy of commit 0c0295d), and the osc bench gives 108.35 kHz at mid-code.
 
-signoff/pending lists every row that is not met and every part that is not built yet, with its reason.
+The model (coqlo/model.py) builds the period as T = 2(t1 + tau + tr) with t1 = C (VREF06 + offset) / I. The current per code comes from the current generator at DC, and the ramp capacitance, comparator offset and delay and the pulse from short runs of the whole core at two codes either side of the trimmed one, at every corner and at -40, 27 and 105 C by 1.62, 1.8 and 1.98 V. Its trimmed code is the one the logic's own rule picks (33 at tt, 59 at ss, 4 at ff), and its frequency there agrees with the whole macro within 0.016%. Over 1000 seeded mismatch draws per corner and reference offset (current sigma 0.87% to 0.90%, delay sigma about 8 ns, both from seeded block runs), every die trims within 0.75%, the worst at 0.52%. These model figures come from the model bench of that CI run, and the committed parameters in coqlo/params, which the sweep reads, come from the same bench run on commit 8344f82 with identical results.
+
+The charging current's sigma at mid-code is 0.89% with the core extracted (igen, 30 seeds, tt, run of commit 733f201). Over 1.62 to 1.98 V the trimmed frequency moves by at most 0.08% at tt, 0.18% at ff and 0.22% at ss (drift bench, supply_span_pct). The whole run took 37 minutes 44 seconds on 8 cores and 225 CPU-minutes, over the aim of 30 minutes and 200 CPU-minutes (see signoff/pending).
+
+signoff/pending lists every part that is not built yet and every figure that is not met, with its reason.
 
 ## Getting started
 

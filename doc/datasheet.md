@@ -64,10 +64,10 @@ A higher code selects a shorter string and a higher frequency. The 63 segments a
 |---|---|---|---|---|
 | Frequency at code 0 | 75.56 kHz | 60.84 kHz | 96.71 kHz | model, run of 8344f82 |
 | Frequency at code 63 | 128.15 kHz | 103.06 kHz | 164.21 kHz | model, run of 8344f82 |
-| Frequency at code 32, 27 C, 1.8 V | 98.99 kHz | | | transistors, core extracted, run of 543d619 |
-| Smallest and largest step of the charging current | 0.881%, 0.883% | 0.882%, 0.885% | 0.867%, 0.875% | transistors, core extracted, run of 543d619 |
-| Range above and below code 32 | +31.3%, -24.5% | +31.4%, -24.5% | +31.0%, -24.3% | transistors, core extracted, run of 543d619 |
-| Code held by the trim (reference at -2.5% and +2.5%) | 33 to 34 | 59 to 60 | 3 to 4 | transistors, core extracted, run of 543d619 |
+| Frequency at code 32, 27 C, 1.8 V | 98.99 kHz | | | transistors, core extracted, CI run of 833cc5d |
+| Smallest and largest step of the charging current | 0.881%, 0.883% | 0.882%, 0.885% | 0.867%, 0.875% | transistors, core extracted, CI run of 833cc5d |
+| Range above and below code 32 | +31.3%, -24.5% | +31.4%, -24.5% | +31.0%, -24.3% | transistors, core extracted, CI run of 833cc5d |
+| Code held by the trim (reference at -2.5% and +2.5%) | 33 to 34 | 59 to 60 | 3 to 4 | transistors, core extracted, CI run of 833cc5d |
 
 The trim keeps three to four codes in hand at each end of the range over the corners. The frequency for every code at each corner is printed by `python -m coqlo.model sweep --codes 0:63`.
 
@@ -82,7 +82,7 @@ The trim bench runs the logic in d_cosim against the whole macro with the 16 MHz
 | -2.5% | +0.23% | +0.10% | -0.31% |
 | +2.5% | +0.26% | +0.15% | -0.33% |
 
-Limit: within 0.75% at every corner. Transistors, core extracted, run of 543d619.
+Limit: within 0.75% at every corner. Transistors, core extracted, CI run of 833cc5d.
 
 ![Trim error](trim.png)
 
@@ -96,7 +96,7 @@ The drift bench trims at 27 C and 1.8 V by the logic's own search, then runs the
 | Lowest drift | -0.56% | -0.64% (-40 C, 1.62 V) | -0.63% |
 | Supply span, 1.62 to 1.98 V | 0.08% | 0.22% | 0.18% |
 
-Limit: within 2.5% (stretch aim 1%). Transistors, core extracted, run of 543d619.
+Limit: within 2.5% (stretch aim 1%). Transistors, core extracted, CI run of 833cc5d.
 
 ![Frequency against temperature](drift.png)
 
@@ -114,15 +114,15 @@ Model, parameters from the run of 8344f82. The model's trimmed frequency agrees 
 
 ## Supply current
 
-11.25 uA at tt, 1.8 V, 27 C, oscillating at code 32 (transistors, core extracted, run of 543d619; limit 15 uA). With EN low the macro draws 13 nA at tt (schematic osc runs).
+11.25 uA at tt, 1.8 V, 27 C, oscillating at code 32 (transistors, core extracted, CI run of 833cc5d; limit 15 uA). This figure is the macro alone. The trim logic's leakage with its clock stopped is not in it yet: a run of the logic's 371 gates alone on the kit's cell netlists gave 3.8 nA at tt, which would add 0.03%, but the two together in one deck were too slow for CI (signoff/pending). With EN low the macro draws 13 nA at tt (schematic osc runs).
 
 ## Start-up
 
-The first full output period ends within 17.8 us of EN rising, at the code nearest 100 kHz (ss; 17.2 us at tt and 16.5 us at ff; limit 25 us). The shortest CLK_OUT high or low time from the first rising edge on is 4.9 us, so no runt reaches the load. Transistors, core extracted, run of 543d619.
+The first full output period ends within 17.8 us of EN rising, at the code nearest 100 kHz (ss; 17.2 us at tt and 16.5 us at ff; limit 25 us). The shortest CLK_OUT high or low time from the first rising edge on is 4.9 us, so no runt reaches the load. Transistors, core extracted, CI run of 833cc5d.
 
 ## Jitter
 
-The cycle jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter bench integrates the .noise of the comparator and of the current generator over the ramp and refers it to time through the ramp's slope. The estimate is 147 ppm rms at tt, 146 ppm at ss and 152 ppm at ff (run of 543d619), against a stretch aim of 50 ppm. The charging current's noise on 4.7 pC per ramp dominates.
+The cycle jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter bench integrates the .noise of the comparator and of the current generator over the ramp and refers it to time through the ramp's slope. The estimate is 147 ppm rms at tt, 146 ppm at ss and 152 ppm at ff (CI run of 833cc5d), against a stretch aim of 50 ppm. The charging current's noise on 4.7 pC per ramp dominates.
 
 ## Comparison
 
