@@ -83,7 +83,7 @@ The figures below come from the whole sign-off run that `.ci/run` made on a clea
 
 Each drawn leaf passes DRC (Magic and the kit's KLayout deck), LVS and its own row on the extracted cell in the same run: rdac_step_max, ota_dvgs, mirror_error and comp_offset_sys. All four planted faults were caught: fault-loop-cap misses loop_phase_margin, fault-mirror-width misses main_typical, fault-logic-neighbour fails logic_bench, and fault-layout-via fails the comparator's LVS. With the mirror-width fault applied, the model bench's current at mid-code moves from 1.0018 to 1.1029 uA and its trimmed code from 33 to 22 (model bench at tt on a patched copy of commit 0c0295d), and the osc bench gives 108.35 kHz at mid-code.
 
-The model (coqlo/model.py) builds the period as T = 2(t1 + tau + tr) with t1 = C (VREF06 + offset) / I. The current per code comes from the current generator at DC, and the ramp capacitance, comparator offset and delay and the pulse from short runs of the whole core at two codes either side of the trimmed one, at every corner and at -40, 27 and 105 C by 1.62, 1.8 and 1.98 V. Its trimmed code is the one the logic's own rule picks (33 at tt, 59 at ss, 4 at ff), and its frequency there agrees with the whole macro within 0.016%. Over 1000 seeded mismatch draws per corner and reference offset (current sigma 0.87% to 0.90%, delay sigma about 8 ns, both from seeded block runs), every die trims within 0.75%, the worst at 0.52%. These model figures come from the model bench of that CI run, and the committed parameters in coqlo/params, which the sweep reads, come from the same bench run on commit 8344f82 with identical results.
+The model (coqlo/model.py) builds the period as T = 2(t1 + tau + tr) with t1 = C (VREF06 + offset) / I. The current per code comes from the current generator at DC, and the ramp capacitance, comparator offset and delay and the pulse from short runs of the whole core at two codes either side of the trimmed one, at every corner and at -40, 27 and 105 C by 1.62, 1.8 and 1.98 V. Its trimmed code is the one the logic's own rule picks (33 at tt, 59 at ss, 4 at ff), and its frequency there agrees with the whole macro within 0.016%. The transistors' side of model_agreement is a 20 us run of the whole core from the same bench, so it is not independent of the runs the terms came from; the drift bench's own 110 us osc runs at the same codes (99.82, 99.71 and 100.09 kHz at 27 C and 1.8 V) lie within 0.04% of the model too. Over 1000 seeded mismatch draws per corner and reference offset (current sigma 0.87% to 0.90%, delay sigma about 8 ns, both from seeded block runs), every die trims within 0.75%, the worst at 0.52%. These model figures come from the model bench of that CI run, and the committed parameters in coqlo/params, which the sweep reads, come from the same bench run on commit 8344f82 with identical results.
 
 The charging current's sigma at mid-code is 0.89% with the core extracted (igen, 30 seeds, tt, run of commit 733f201). Over 1.62 to 1.98 V the trimmed frequency moves by at most 0.08% at tt, 0.18% at ff and 0.22% at ss (drift bench, supply_span_pct). The whole run took 37 minutes 44 seconds on 8 cores and 225 CPU-minutes, over the aim of 30 minutes and 200 CPU-minutes (see signoff/pending).
 

@@ -110,7 +110,7 @@ Local mismatch moves a die's frequency before trim. The model bench measures it 
 | ss | 0.90% | 8.2 ns | 100% | 100% | 0.50% |
 | ff | 0.87% | 8.4 ns | 100% | 100% | 0.52% |
 
-Model, parameters from the run of 8344f82. The model's trimmed frequency agrees with the whole macro at the same code within 0.016% (model_agreement, limit 1%).
+Model, parameters from the run of 8344f82. The model's trimmed frequency agrees with the whole macro at the same code within 0.016% (model_agreement, limit 1%), and within 0.04% of the drift bench's separate osc runs at those codes (CI run of 833cc5d).
 
 ## Supply current
 
