@@ -1,17 +1,19 @@
 # Drawn core: Magic layout, then DRC, LVS and extraction through the analog configurations
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_SCRIPT := layout/coqlo_core.tcl
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: layout
 
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: $(LAYOUT_SCRIPT) xschem/coqlo_rdac.sch
+# one script a drawn block, each sourcing layout/paint.tcl
+build/layout/coqlo_rdac.gds: xschem/coqlo_rdac.sch
+
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	@mkdir -p build/layout
-	cd build/layout && LAYOUT_CELLS="$(DRAWN)" magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$(LAYOUT_SCRIPT) < /dev/null > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
-	@for gds in $(LAYOUTS); do test -s $$gds || { echo "magic wrote no $$gds"; tail -n 30 build/layout/magic.log; exit 1; }; done
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -n 30 $*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -n 30 build/layout/$*.log; exit 1; }
 
 # DRC, LVS and extraction of each drawn leaf with its own row, then the core's
 # drift, DAC and trim benches on the extracted netlists
