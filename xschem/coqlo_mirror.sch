@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {coqlo_mirror: low-voltage cascode PMOS mirror, 1:1 from the string to the ramp} 100 -520 0 0 0.5 0.5 {}
-T {625 um^2 puts the current's mismatch sigma under 0.8%,
-lvt for 0.7 V of input headroom} 600 -360 0 0 0.2 0.2 {}
+T {1600 um^2 puts the mirror's share of the current's
+mismatch sigma near 0.38%, lvt for 0.7 V of input headroom} 600 -360 0 0 0.2 0.2 {}
 T {input cascode, its drain is the input
 and sets VBP (low-voltage cascode)} 760 -200 0 0 0.2 0.2 {}
 T {output main device, same as the input one} 1380 -310 0 0 0.2 0.2 {}
@@ -27,9 +27,9 @@ N 520 -380 1220 -380 {lab=VDD}
 N 100 0 140 0 {lab=VSS}
 N 100 -60 140 -60 {lab=VBPC}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -300 0 1 {name=Mmi model=pfet_01v8_lvt spiceprefix=X W=50 L=12.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -300 0 1 {name=Mmi model=pfet_01v8_lvt spiceprefix=X W=80 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -180 0 1 {name=Mci model=pfet_01v8_lvt spiceprefix=X W=50 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=Mmo model=pfet_01v8_lvt spiceprefix=X W=50 L=12.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=Mmo model=pfet_01v8_lvt spiceprefix=X W=80 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -180 0 0 {name=Mco model=pfet_01v8_lvt spiceprefix=X W=50 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_01v8.sym} 220 -260 0 0 {name=Moff model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 

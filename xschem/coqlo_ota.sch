@@ -16,17 +16,18 @@ so they sit near 0.7 V at any VDD. Without the cascodes
 the diode side followed VDD and DIBL moved FB by 13 mV/V.} 600 -225 0 0 0.2 0.2 {}
 T {matches Mcwide} 1270 -230 0 0 0.2 0.2 {}
 T {1:32 pair} 600 -160 0 0 0.3 0.3 {}
-T {32 units of 5/2 on VREF06, weak inversion,
+T {32 units of 10/4 on VREF06, weak inversion,
 FB settles n kT/q ln 32 above VREF06} 600 -125 0 0 0.2 0.2 {}
-T {one unit on the feedback side} 1270 -110 0 0 0.2 0.2 {}
+T {one unit on the feedback side, 40 um^2
+for 0.9 mV of threshold sigma} 1270 -110 0 0 0.2 0.2 {}
 T {half of the bias diode, 0.2 uA} 900 30 0 0 0.2 0.2 {}
 T {decouples VREF06 inside the macro
 against the comparator's kick} 140 60 0 0 0.2 0.2 {}
 T {start-up boost} 1480 -440 0 0 0.3 0.3 {}
 T {parks the follower gate at VREF12
 while EN is low} 1700 -360 0 0 0.2 0.2 {}
-T {about 0.8 pF dominant pole,
-loop crossover well below the follower pole} 1720 -150 0 0 0.2 0.2 {}
+T {about 1.8 pF dominant pole: the 10/4 units' drain
+load puts a pole near 2 MHz at the wide cascode} 1720 -150 0 0 0.2 0.2 {}
 
 C {iopin.sym} 100 -440 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 100 200 0 1 {name=p2 lab=VSS}
@@ -43,14 +44,14 @@ N 770 200 1680 200 {lab=VSS}
 N 100 -300 140 -300 {lab=EN}
 N 100 -160 140 -160 {lab=FB}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=Mwide model=nfet_01v8_lvt spiceprefix=X W=160 L=2 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 -100 0 1 {name=Mone model=nfet_01v8_lvt spiceprefix=X W=5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=Mwide model=nfet_01v8_lvt spiceprefix=X W=320 L=4 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 -100 0 1 {name=Mone model=nfet_01v8_lvt spiceprefix=X W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -220 0 0 {name=Mcwide model=nfet_01v8_lvt spiceprefix=X W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 -220 0 1 {name=Mcone model=nfet_01v8_lvt spiceprefix=X W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -360 0 1 {name=Mld model=pfet_01v8_lvt spiceprefix=X W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -360 0 0 {name=Mlo model=pfet_01v8_lvt spiceprefix=X W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 750 40 0 0 {name=Mtail model=nfet_01v8 spiceprefix=X W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -200 0 0 {name=Ccomp model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -200 0 0 {name=Ccomp model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -40 0 0 {name=Cref model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1540 -320 0 0 {name=Mpre model=pfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 

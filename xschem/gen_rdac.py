@@ -10,11 +10,11 @@ R_MID = 720e3
 STEP = 1.0088
 # Ron (W=1.5 L=1 at 1.2 V) and two tap switches, taken out of the string
 R_FIXED = 6.5e3
-# res_high_po_0p69 at 27 C: two contacts plus the body per um of length
-R_CONTACTS = 525.0
-R_PER_UM = 471.0
+# res_high_po_2p85 at 27 C: two contacts plus the body per um of length
+R_CONTACTS = 71.0
+R_PER_UM = 114.08
 # the base of the string below tap 63 is split into this many equal pieces
-BASE_PIECES = 12
+BASE_PIECES = 66
 
 TITLE = "trim string of 63 geometric segments, two-level tap tree, follower and Ron"
 PORTS = (["VDD", "VSS", "EN", "VREF12", "GATE", "DRAIN", "FB"]
@@ -47,7 +47,7 @@ def mos(name, d, g, s, b, model, w, l, nf, note=""):
 
 
 def res(name, p, m, l, note=""):
-    return (name, "res_high_po_0p69", [p, m, "VSS"], f"L={l}", note)
+    return (name, "res_high_po_2p85", [p, m, "VSS"], f"L={l}", note)
 
 
 def groups():
@@ -69,7 +69,8 @@ def groups():
     for code in range(63):
         ohms = loop_resistance(code) - loop_resistance(code + 1)
         string.append(res(f"Rs{code}", f"tap{code}", f"tap{code + 1}", length(ohms),
-                          f"segment {code}, one 0.88% step"))
+                          "one 0.88% step each, 2.85 um wide: the poly CD of the MOS "
+                          "corner moves the string 0.4% each way instead of 1.6%"))
     base = loop_resistance(63) - R_FIXED
     nodes = ["tap63"] + [f"base{k}" for k in range(1, BASE_PIECES)] + ["bot"]
     for k in range(BASE_PIECES):
