@@ -25,33 +25,39 @@ proc mirror_ring {diff cont x1 y1 x2 y2} {
 }
 
 proc draw_coqlo_mirror {} {
-    # One row of main fingers, W=12.5 L=12.5, in ABBAABBA between two
-    # dummies, each with its cascode finger (W=12.5 L=2) straight above it.
-    # The cascode is shifted right so that its source stripe continues the
-    # main drain stripe, and the links of each side are joined between rows.
+    # One row of main fingers, W=20 L=20, in ABBAABBA between two dummies,
+    # each with its cascode finger (W=12.5 L=2) straight above it. The
+    # cascode is shifted right so that its source stripe continues the main
+    # drain stripe, and the links of each side are joined between rows.
     set order {dummy in out out in in out out in dummy}
-    set pitch 14.0
-    set shift 7.54
+    set main_w 20
+    set main_l 20
+    set casc_w 12.5
+    set casc_l 2
     set edge 2.9
     set columns [llength $order]
 
     # generator offsets from a device centre: nwell box, stripes, gate pads
-    set main_half 6.72
-    set main_below 6.57
-    set main_stripe 6.395
-    set main_gate -6.39
-    set casc_half 1.47
-    set casc_below 6.74
-    set casc_stripe 1.145
-    set casc_gate 6.39
-    set stripe_end 6.43
+    set main_half [expr {$main_l / 2.0 + 0.47}]
+    set main_below [expr {$main_w / 2.0 + 0.32}]
+    set main_stripe [expr {$main_l / 2.0 + 0.145}]
+    set main_gate [expr {-$main_w / 2.0 - 0.14}]
+    set main_top [expr {$main_w / 2.0 + 0.18}]
+    set casc_half [expr {$casc_l / 2.0 + 0.47}]
+    set casc_below [expr {$casc_w / 2.0 + 0.49}]
+    set casc_stripe [expr {$casc_l / 2.0 + 0.145}]
+    set casc_gate [expr {$casc_w / 2.0 + 0.14}]
+    set casc_bottom [expr {$casc_w / 2.0 + 0.18}]
+    set casc_top [expr {$casc_w / 2.0 + 0.32}]
 
+    set pitch [expr {2 * $main_half + 0.56}]
+    set shift [expr {$main_stripe + $casc_stripe}]
     set ym [expr {$edge + $main_below}]
-    set yc [expr {$ym + 14.5}]
+    set yc [expr {$ym + $main_top + 1.64 + $casc_bottom}]
     set x0 [expr {$edge + $main_half}]
     set last [expr {$x0 + ($columns - 1) * $pitch}]
     set width [expr {$last + $shift + $casc_half + $edge}]
-    set height [expr {$yc + 6.57 + $edge}]
+    set height [expr {$yc + $casc_top + $edge}]
 
     # substrate ring on VSS, n-well with its own tap ring on VDD
     mirror_ring psubdiff psubdiffcont 0 0 $width $height
@@ -60,11 +66,20 @@ proc draw_coqlo_mirror {} {
     set ring_x1 1.65
     set ring_x2 [expr {$width - 1.65}]
 
+    # The 20 um fingers put their middles beyond 15 um of the ring (LU.3), so
+    # an n-tap strip runs between the rows. It stops at li, so the links
+    # cross it on metal1.
+    set strip_y [expr {$yc - $casc_bottom - 1.07}]
+    set strip_x2 [expr {$width - 1.4}]
+    paint_box nsubdiff 1.4 $strip_y $strip_x2 [expr {$strip_y + 0.5}]
+    paint_box nsubdiffcont 1.53 [expr {$strip_y + 0.165}] [expr {$strip_x2 - 0.13}] [expr {$strip_y + 0.335}]
+    paint_box locali 1.45 [expr {$strip_y + 0.165}] [expr {$strip_x2 - 0.05}] [expr {$strip_y + 0.335}]
+
     # buses: VDD over the main row, VBP and OUT over the cascode row
     set vbp_y [expr {$yc - 2.0}]
     set out_y [expr {$yc + 2.0}]
-    set xin_y [expr {$ym + 6.83}]
-    set xout_y [expr {$ym + 7.63}]
+    set xin_y [expr {$ym + $main_top + 0.4}]
+    set xout_y [expr {$ym + $main_top + 1.2}]
     paint_box metal2 $ring_x1 [expr {$ym - 0.5}] $ring_x2 [expr {$ym + 0.5}]
     via_pads via1 $ring_x1 $ym
     via_pads via1 $ring_x2 $ym
@@ -75,18 +90,20 @@ proc draw_coqlo_mirror {} {
         set x [expr {$x0 + $i * $pitch}]
         set xc [expr {$x + $shift}]
         place pfet_01v8_lvt mirror_main_$i [expr {$x - $main_half}] [expr {$ym - $main_below}] \
-            w 12.5 l 12.5 nf 1 guard 0 topc 0 botc 1
+            w $main_w l $main_l nf 1 guard 0 topc 0 botc 1
         place pfet_01v8_lvt mirror_casc_$i [expr {$xc - $casc_half}] [expr {$yc - $casc_below}] \
-            w 12.5 l 2 nf 1 guard 0 topc 1 botc 0
+            w $casc_w l $casc_l nf 1 guard 0 topc 1 botc 0
 
         # x_in or x_out: main drain up to cascode source
         set link [expr {$x + $main_stripe}]
-        paint_box metal1 [expr {$link - 0.115}] [expr {$ym + $stripe_end}] [expr {$link + 0.115}] [expr {$yc - $stripe_end}]
+        paint_box metal1 [expr {$link - 0.115}] $ym [expr {$link + 0.115}] [expr {$yc - $casc_bottom}]
 
         if {$role eq "dummy"} {
             # gate, source and drain of both fingers on VDD
-            paint_box metal1 [expr {$x - 6.51}] [expr {$ym - 6.505}] [expr {$x + 6.51}] [expr {$ym + $stripe_end}]
-            paint_box metal1 [expr {$xc - 1.26}] [expr {$yc - $stripe_end}] [expr {$xc + 1.26}] [expr {$yc + 6.505}]
+            paint_box metal1 [expr {$x - $main_stripe - 0.115}] [expr {$ym + $main_gate - 0.115}] \
+                [expr {$x + $main_stripe + 0.115}] [expr {$ym + $main_top}]
+            paint_box metal1 [expr {$xc - $casc_stripe - 0.115}] [expr {$yc - $casc_bottom}] \
+                [expr {$xc + $casc_stripe + 0.115}] [expr {$yc + $casc_gate + 0.115}]
             via_pads via1 $x $ym
             continue
         }
@@ -102,10 +119,11 @@ proc draw_coqlo_mirror {} {
     paint_box metal2 [expr {$first + $pitch + $main_stripe - 0.16}] [expr {$xout_y - 0.16}] [expr {$final - $pitch + $main_stripe + 0.16}] [expr {$xout_y + 0.16}]
 
     # gate buses: VBP under the main row, VBPC over the cascode row
-    paint_box metal1 [expr {$first - 6.23}] [expr {$ym + $main_gate - 0.115}] [expr {$final + 6.23}] [expr {$ym + $main_gate + 0.115}]
+    set pad_half [expr {$main_l / 2.0 - 0.02}]
+    paint_box metal1 [expr {$first - $pad_half}] [expr {$ym + $main_gate - 0.115}] [expr {$final + $pad_half}] [expr {$ym + $main_gate + 0.115}]
     set vbpc_y [expr {$yc + $casc_gate}]
     set vbpc_x [expr {$first + $shift - 1.8}]
-    paint_box metal1 [expr {$vbpc_x - 0.2}] [expr {$vbpc_y - 0.115}] [expr {$final + $shift + 0.98}] [expr {$vbpc_y + 0.115}]
+    paint_box metal1 [expr {$vbpc_x - 0.2}] [expr {$vbpc_y - 0.115}] [expr {$final + $shift + $casc_l / 2.0 - 0.02}] [expr {$vbpc_y + 0.115}]
     via_pads via1 $vbpc_x $vbpc_y
     paint_box metal2 0 [expr {$vbpc_y - 0.16}] $vbpc_x [expr {$vbpc_y + 0.16}]
 

@@ -25,25 +25,33 @@ proc ota_put {type name x y args} {
 }
 
 proc draw_coqlo_ota {} {
-    # unit grid: 13 columns by 5 rows, the outer ring of units is dummies
-    set pitch_x 3.3
-    set pitch_y 7.12
-    set margin_x 2.365
-    set margin_y 3.81
+    # unit grid: 13 columns by 5 rows of 10/4 units, the outer ring of units is dummies
+    set unit_w 10
+    set unit_l 4
     set columns 13
     set rows 5
-    set width [expr {2 * $margin_x + ($columns - 1) * $pitch_x}]
-    set height [expr {2 * $margin_y + ($rows - 1) * $pitch_y}]
     set centre 6
     set fb_row 2
+
+    # generator offsets from a unit's centre: outline, stripes, gate pads
+    set half_x [expr {$unit_l / 2.0 + 0.29}]
+    set half_y [expr {$unit_w / 2.0 + 0.44}]
+    set stripe [expr {$unit_l / 2.0 + 0.145}]
+    set gate_dy [expr {$unit_w / 2.0 + 0.275}]
+
+    set pitch_x [expr {2 * $half_x + 0.72}]
+    set pitch_y [expr {2 * $half_y + 1.24}]
+    set margin_x [expr {$half_x + 1.075}]
+    set margin_y [expr {$half_y + 0.87}]
+    set width [expr {2 * $margin_x + ($columns - 1) * $pitch_x}]
+    set height [expr {2 * $margin_y + ($rows - 1) * $pitch_y}]
     for {set i 0} {$i < $columns} {incr i} {set xs($i) [expr {$margin_x + $i * $pitch_x}]}
     for {set j 0} {$j < $rows} {incr j} {set ys($j) [expr {$margin_y + $j * $pitch_y}]}
 
     # bus offsets from a row's centre, and trunk positions
-    set gate_dy 2.775
-    set tail_dy 1.2
-    set dwide_dy -0.6
-    set done_dy -1.8
+    set tail_dy 2.4
+    set dwide_dy -1.2
+    set done_dy -3.6
     set trunk_left [dict create tail 1.465 dwide 2.365 gate 3.265]
     set trunk_right [dict map {net x} $trunk_left {expr {$width - $x}}]
     set bus_x1 1.215
@@ -58,21 +66,25 @@ proc draw_coqlo_ota {} {
     }
 
     # pair array
+    set strip_above [expr {$pitch_y - $margin_y + 0.25}]
     for {set j 0} {$j < $rows} {incr j} {
         for {set i 0} {$i < $columns} {incr i} {
             set x $xs($i)
             set y $ys($j)
-            ota_put nfet_01v8_lvt ota_unit_${i}_$j $x $y w 5 l 2 nf 1 guard 0
+            ota_put nfet_01v8_lvt ota_unit_${i}_$j $x $y w $unit_w l $unit_l nf 1 guard 0
             if {$i == 0 || $j == 0 || $i == $columns - 1 || $j == $rows - 1} {
-                # dummy: gate, source and drain on the tap strip above
-                paint_box metal1 [expr {$x - 1.26}] [expr {$y - 2.89}] [expr {$x + 1.26}] [expr {$y + 3.56}]
+                # Dummy: gate, source and drain on the tap strip above. A bar
+                # over the stripe ends rather than a cover, because metal1 wider
+                # than 3 um would need 0.28 um spacing along the strip (met1.3a).
+                paint_box metal1 [expr {$x - $stripe - 0.115}] [expr {$y + $unit_w / 2.0 - 0.1}] \
+                    [expr {$x + $stripe + 0.115}] [expr {$y + $strip_above}]
                 continue
             }
             # drains face outwards and the centre column splits one each way,
             # so the VREF06 units are point symmetric about FB, orientation included
             set side [expr {$i < $centre || ($i == $centre && $j <= $fb_row) ? -1 : 1}]
-            set drain_x [expr {$x + $side * 1.145}]
-            set source_x [expr {$x - $side * 1.145}]
+            set drain_x [expr {$x + $side * $stripe}]
+            set source_x [expr {$x - $side * $stripe}]
             via_pads via1 $source_x [expr {$y + $tail_dy}]
             if {$i == $centre && $j == $fb_row} {
                 via_pads via1 $drain_x [expr {$y + $done_dy}]
@@ -105,40 +117,39 @@ proc draw_coqlo_ota {} {
     # FB gate down to the bottom edge, done drain up to the channel
     set xc $xs($centre)
     set yc $ys($fb_row)
-    paint_box metal2 [expr {$xc - 0.185}] [expr {$yc - 3.635}] [expr {$xc + 0.185}] [expr {$yc - 2.615}]
-    via_pads via2 $xc [expr {$yc - 3.45}]
-    paint_box metal3 [expr {$xc - 0.25}] 0 [expr {$xc + 0.25}] [expr {$yc - 3.25}]
+    set fb_y [expr {$yc - $gate_dy - 0.675}]
+    paint_box metal2 [expr {$xc - 0.185}] [expr {$fb_y - 0.185}] [expr {$xc + 0.185}] [expr {$yc - $gate_dy + 0.16}]
+    via_pads via2 $xc $fb_y
+    paint_box metal3 [expr {$xc - 0.25}] 0 [expr {$xc + 0.25}] [expr {$fb_y + 0.2}]
     set channel_y [expr {$height + 0.25}]
-    paint_box metal2 [expr {$xc - 1.345}] [expr {$yc + $done_dy - 0.25}] [expr {$xc + 0.25}] [expr {$yc + $done_dy + 0.25}]
+    paint_box metal2 [expr {$xc - $stripe - 0.2}] [expr {$yc + $done_dy - 0.25}] [expr {$xc + 0.25}] [expr {$yc + $done_dy + 0.25}]
     via_pads via2 $xc [expr {$yc + $done_dy}]
     paint_box metal3 [expr {$xc - 0.25}] [expr {$yc + $done_dy - 0.25}] [expr {$xc + 0.25}] [expr {$channel_y + 0.25}]
     via_pads via2 $xc $channel_y
 
-    # cascodes, tail and start-up switch on the right, the load pair above the
-    # array's channel; the offsets below are the generators' stripe and pad
-    # positions from a device centre
+    # Right of the array, from the bottom: tail, cascodes level with the top
+    # row's dwide bus, start-up switch, then the load pair. The offsets below
+    # are the generators' stripe and pad positions from a device centre.
     set xr [expr {$width + 8.03}]
     set xw [expr {$xr - 4.935}]
     set xo [expr {$xr + 4.935}]
     set xt [expr {$xr - 3.0}]
     set xs_pre [expr {$xr + 7.755}]
-    set ycas 22.5
-    set ypre 30.415
     set ytail [expr {$ys(1) + $tail_dy + 0.155}]
+    set ycas [expr {$ys(3) + $dwide_dy - 2.07}]
+    set ypre [expr {$ycas + 7.915}]
+    ota_put nfet_01v8 ota_mtail $xt $ytail w 2 l 4 nf 1 botc 0 viagb 100
     ota_put nfet_01v8_lvt ota_mcwide $xw $ycas w 5 l 1 nf 1 viagb 100
     ota_put nfet_01v8_lvt ota_mcone $xo $ycas w 5 l 1 nf 1 viagb 100
-    ota_put nfet_01v8 ota_mtail $xt $ytail w 2 l 4 nf 1 botc 0 viagb 100
     ota_put pfet_01v8 ota_mpre $xs_pre $ypre w 1 l 0.5 nf 1 viagt 100
 
-    # The load pair sits in a band between the channel and Ccomp, right of
-    # Cref, and Ccomp moves up by the band.
     set lw 4
     set ll 8
-    set xp 49.4
-    set yload [expr {$height + 6.3}]
+    set xp [expr {$xr + 2.0}]
+    set yload [expr {$ypre + 6.5}]
     set load_stripe [expr {$ll + 0.29}]
     set load_row [expr {$yload - $lw / 4.0}]
-    set edge [expr {$xp + 17.725}]
+    set edge [expr {$xr + 14.765}]
     ota_put pfet_01v8_lvt ota_mload $xp $yload w $lw l $ll nf 2 botc 0 viagb 100 viagt 100
 
     # tail and dwide from the row buses
@@ -147,7 +158,7 @@ proc draw_coqlo_ota {} {
     paint_box metal2 $bus_x2 [expr {$ys(3) + $dwide_dy - 0.25}] [expr {$xw - 0.445}] [expr {$ys(3) + $dwide_dy + 0.25}]
     via_pads via1 [expr {$xw - 0.645}] [expr {$ys(3) + $dwide_dy}]
 
-    # done down to Mcone's source
+    # done along the channel and down to Mcone's source
     set done_x [expr {$xo + 0.645}]
     paint_box metal2 [expr {$xc - 0.25}] [expr {$channel_y - 0.25}] [expr {$done_x + 0.25}] [expr {$channel_y + 0.25}]
     via_pads via2 $done_x $channel_y
@@ -165,21 +176,17 @@ proc draw_coqlo_ota {} {
     via_pads via1 $pre_right $ypre
     paint_box metal2 [expr {$pre_right - 0.2}] [expr {$vref12_y - 0.2}] [expr {$pre_right + 0.2}] [expr {$ypre + 0.16}]
 
-    # mir: cascode drain, over the channel in metal3, load drain and both gates
+    # mir: cascode drain up to the load's left drain, and both load gates
     set mir_x [expr {$xr - 4.29}]
-    set mir_up [expr {$height - 1.1}]
     set mir_load [expr {$xp - $load_stripe}]
     via_pads via1 $mir_x [expr {$ycas + 2.2}]
-    paint_box metal2 [expr {$mir_x - 0.2}] [expr {$ycas + 2.04}] [expr {$mir_x + 0.2}] $mir_up
-    via_pads via2 $mir_x $mir_up
-    paint_box metal3 [expr {$mir_x - 0.25}] [expr {$mir_up - 0.2}] [expr {$mir_x + 0.25}] [expr {$load_row + 0.2}]
-    via_pads via2 $mir_x $load_row
+    paint_box metal2 [expr {$mir_x - 0.2}] [expr {$ycas + 2.04}] [expr {$mir_x + 0.2}] [expr {$load_row + 0.16}]
     paint_box metal2 [expr {$mir_load - 0.16}] [expr {$load_row - 0.16}] $mir_x [expr {$load_row + 0.16}]
     via_pads via1 $mir_load $load_row
     paint_box metal1 [expr {$xp - 0.2}] [expr {$yload + $lw / 2.0 + 0.025}] [expr {$xp + 0.2}] [expr {$yload + $lw / 2.0 + 0.255}]
     paint_box metal1 [expr {$mir_load - 0.115}] [expr {$yload + $lw / 2.0 - 0.3}] [expr {$mir_load + 0.39}] [expr {$yload + $lw / 2.0 + 0.255}]
 
-    # OUT: cascode drain, start-up drain, load drain, then up to Ccomp
+    # OUT: cascode drain, start-up drain, load drain, then up to the channel
     set out_x [expr {$xr + 4.29}]
     set out_up [expr {$xs_pre - 1.115}]
     set out_load [expr {$xp + $load_stripe}]
@@ -188,7 +195,7 @@ proc draw_coqlo_ota {} {
     via_pads via1 [expr {$xs_pre - 0.395}] $ypre
     paint_box metal2 [expr {$out_x - 0.2}] [expr {$ypre - 0.2}] [expr {$xs_pre - 0.195}] [expr {$ypre + 0.2}]
     via_pads via2 $out_up $ypre
-    paint_box metal3 [expr {$out_up - 0.25}] [expr {$ypre - 0.2}] [expr {$out_up + 0.25}] [expr {$load_row + 0.2}]
+    paint_box metal3 [expr {$out_up - 0.25}] [expr {$ypre - 0.2}] [expr {$out_up + 0.25}] [expr {$channel_y + 1.35}]
     via_pads via3 $out_up [expr {$channel_y + 1.15}]
     via_pads via2 $out_up $load_row
     paint_box metal2 $out_up [expr {$load_row - 0.16}] [expr {$out_load + 0.16}] [expr {$load_row + 0.16}]
@@ -213,15 +220,13 @@ proc draw_coqlo_ota {} {
     via_pads via1 $xs_pre [expr {$ypre + 0.82}]
     paint_box metal2 [expr {$xs_pre - 0.2}] [expr {$ypre + 0.62}] $edge [expr {$ypre + 1.02}]
 
-    # MIM caps, Cref over the array and Ccomp over the load, bottom plates
-    # abutting on VSS. The gap keeps capm 1.34 um from the channel's own
-    # metal3 (capm.11).
+    # MIM caps side by side over the array, bottom plates abutting on VSS.
+    # The gap keeps capm at least 1.34 um from the channel's metal3 (capm.11).
     set cap_y [expr {$height + 2.9}]
-    set ccomp_y [expr {$yload + $lw / 2.0 + 3.92}]
     set cref_x 15.93
-    set ccomp_x [expr {2 * $cref_x + 10.93}]
+    set ccomp_x [expr {3 * $cref_x}]
     ota_put cap_mim_m3_1 ota_cref $cref_x [expr {$cap_y + 15.2}] w 30 l 30
-    ota_put cap_mim_m3_1 ota_ccomp $ccomp_x [expr {$ccomp_y + 10.2}] w 20 l 20
+    ota_put cap_mim_m3_1 ota_ccomp $ccomp_x [expr {$cap_y + 15.2}] w 30 l 30
     set vss_x 10.0
     via_pads via1 $vss_x [expr {$height - 0.25}]
     paint_box metal2 [expr {$vss_x - 0.185}] [expr {$height - 0.41}] [expr {$vss_x + 0.185}] [expr {$height + 0.8}]
@@ -235,12 +240,12 @@ proc draw_coqlo_ota {} {
     paint_box metal4 [expr {$vref06_x - 0.2}] [expr {$channel_y + 0.95}] [expr {$vref06_x + 0.2}] [expr {$cap_y + 0.6}]
 
     # OUT over to Ccomp's top plate
-    set plate_x [expr {$ccomp_x + 8.01}]
+    set plate_x [expr {$ccomp_x + 13.01}]
     paint_box metal4 $plate_x [expr {$channel_y + 0.95}] [expr {$out_up + 0.2}] [expr {$channel_y + 1.35}]
-    paint_box metal4 $plate_x [expr {$channel_y + 0.95}] [expr {$plate_x + 0.5}] [expr {$ccomp_y + 0.6}]
+    paint_box metal4 $plate_x [expr {$channel_y + 0.95}] [expr {$plate_x + 0.5}] [expr {$cap_y + 0.6}]
 
     # ports
-    set vref06_y [expr {$ys(2) + 3.56}]
+    set vref06_y [expr {$ys(2) + $strip_above}]
     via_pads via2 $vref06_x $vref06_y
     paint_box metal2 0 [expr {$vref06_y - 0.2}] $vref06_x [expr {$vref06_y + 0.2}]
     paint_box metal3 [expr {$out_up - 0.25}] [expr {$channel_y - 1.75}] $edge [expr {$channel_y - 1.25}]

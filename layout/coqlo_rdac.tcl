@@ -5,22 +5,17 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here paint.tcl]
 
-# segment lengths as the device list gives them, in string order
+# stripe names and lengths in the sheet's order: dummy, string from tap 0 down, dummy
 proc rdac_lengths {schematic} {
-    set segments {}
-    set base {}
+    set stripes {}
     set file [open $schematic]
     foreach line [split [read $file] "\n"] {
-        if {[regexp {name=R(s|b)([0-9]+) .* L=([0-9.]+)} $line -> kind index length]} {
-            if {$kind eq "s"} {
-                lappend segments [list Rs$index $length]
-            } else {
-                lappend base [list Rb$index $length]
-            }
+        if {[regexp {name=(R[a-z]+[0-9]+) .* L=([0-9.]+)} $line -> name length]} {
+            lappend stripes [list $name $length]
         }
     }
     close $file
-    return [concat $segments $base]
+    return $stripes
 }
 
 proc rdac_via2 {x y} {
@@ -90,18 +85,19 @@ proc rdac_inverter {name x dir nw pw l yn yp vss vdd} {
 
 proc draw_coqlo_rdac {} {
     global here
-    set pitch 2.0
+    # The 1.15 um gap between stripes keeps each return wire off the poly, and
+    # the 4 um pitch keeps the switch tree's offsets within a group on its 2 um grid.
+    set pitch 4.0
     set first 2.0
-    set top 100.0
+    set half_width 1.425
     # the generator's two end contacts add 2.08 um each to the drawn length
     set overhang 4.16
 
-    # columns: dummy, Rs0..Rs62, Rb0..Rb11, dummy
-    set string [rdac_lengths [file join $here .. xschem coqlo_rdac.sch]]
-    set columns [concat [list [list Rdummy0 [lindex $string 0 1]]] $string \
-        [list [list Rdummy1 [lindex $string end 1]]]]
+    # columns: Rdummy0, Rs0..Rs62, Rb0..Rb65, Rdummy1
+    set columns [rdac_lengths [file join $here .. xschem coqlo_rdac.sch]]
     set last [expr {[llength $columns] - 1}]
-    set width [expr {$first + $last * $pitch + 1.0 + 0.3 + 0.7}]
+    set width [expr {$first + $last * $pitch + $pitch / 2.0 + 1.0}]
+    set top [expr {[tcl::mathfunc::max {*}[lmap column $columns {lindex $column 1}]] + $overhang + 1.0}]
 
     set yswitch [expr {$top + 1.6}]
     set ybus [expr {$yswitch + 6.7}]
@@ -120,7 +116,7 @@ proc draw_coqlo_rdac {} {
         lassign [lindex $columns $c] name length
         set x [expr {$first + $c * $pitch}]
         set bottom [expr {$top - $length - $overhang}]
-        place res_high_po_0p69 $name [expr {$x - 0.345}] $bottom l $length guard 0
+        place res_high_po_2p85 $name [expr {$x - $half_width}] $bottom l $length guard 0
         set vias [list [expr {$bottom + 0.5}] [expr {$bottom + 1.05}] [expr {$bottom + 1.6}]]
         if {$c != 1} {
             lappend vias [expr {$top - 0.5}] [expr {$top - 1.05}] [expr {$top - 1.6}]
@@ -206,10 +202,11 @@ proc draw_coqlo_rdac {} {
     # select buffers. The fine buffer is mirrored so its output faces Ml.
     for {set i 0} {$i < 8} {incr i} {
         set x0 [lindex $xs [expr {8 * $i + 1}]]
+        set xend [lindex $xs [expr {8 * $i + 8}]]
 
-        # coarse gate, taken up in the gap between the sixth and seventh switch
+        # coarse gate, taken up in the gap between the third and fourth switch
         set xg [expr {$x0 + 11.0}]
-        rect metal1 [expr {$x0 - 0.645}] [expr {$yswitch + 5.16}] [expr {$x0 + 14.645}] [expr {$yswitch + 5.39}]
+        rect metal1 [expr {$x0 - 0.645}] [expr {$yswitch + 5.16}] [expr {$xend + 0.645}] [expr {$yswitch + 5.39}]
         rect metal1 [expr {$xg - 0.16}] [expr {$yswitch + 5.16}] [expr {$xg + 0.16}] [expr {$yswitch + 6.25}]
         via_pads via1 $xg [expr {$yswitch + 6.05}]
         rect metal2 [expr {$xg - 0.16}] [expr {$yswitch + 5.89}] [expr {$xg + 0.16}] [expr {$yn + 0.58}]

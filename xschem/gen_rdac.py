@@ -4,15 +4,17 @@
 import textwrap
 from pathlib import Path
 
-# loop resistance at code 32 (string below the tap, two switches and Ron), 27 C
-R_MID = 720e3
+# Loop resistance at code 32 (string below the tap, two switches and Ron) at 27 C.
+# It puts 100 kHz about two codes from either end of the range at the four
+# extremes of MOS against R and C at 27 C and 1.8 V.
+R_MID = 724e3
 # one code step in current
 STEP = 1.0088
 # Ron (W=1.5 L=1 at 1.2 V) and two tap switches, taken out of the string
 R_FIXED = 6.5e3
 # res_high_po_2p85 at 27 C: two contacts plus the body per um of length
-R_CONTACTS = 71.0
-R_PER_UM = 114.08
+R_CONTACTS = 143.0
+R_PER_UM = 113.9
 # the base of the string below tap 63 is split into this many equal pieces
 BASE_PIECES = 66
 
@@ -71,11 +73,15 @@ def groups():
         string.append(res(f"Rs{code}", f"tap{code}", f"tap{code + 1}", length(ohms),
                           "one 0.88% step each, 2.85 um wide: the poly CD of the MOS "
                           "corner moves the string 0.4% each way instead of 1.6%"))
-    base = loop_resistance(63) - R_FIXED
+    piece = length((loop_resistance(63) - R_FIXED) / BASE_PIECES)
     nodes = ["tap63"] + [f"base{k}" for k in range(1, BASE_PIECES)] + ["bot"]
     for k in range(BASE_PIECES):
-        string.append(res(f"Rb{k}", nodes[k], nodes[k + 1], length(base / BASE_PIECES),
-                          "base of the string below tap 63"))
+        string.append(res(f"Rb{k}", nodes[k], nodes[k + 1], piece, "base of the string below tap 63"))
+
+    # dummy stripes at both ends of the drawn array, each as long as its neighbour
+    first = length(loop_resistance(0) - loop_resistance(1))
+    string.insert(0, res("Rdummy0", "VSS", "VSS", first, "dummy stripe, both ends on VSS"))
+    string.append(res("Rdummy1", "VSS", "VSS", piece, "dummy stripe, both ends on VSS"))
 
     # level 1: tap 8i+j to fine line j, gated by coarse select i
     taps = []
