@@ -16,13 +16,54 @@ Vhold ramp 0 0.3
 
 .control
 let currents = vector(64)
+op
+setplot const
+let supply = op1.v(vdd)
+destroy op1
+
+* Codes are set by altering the code pins' sources, which needs no reset, so
+* the deck is parsed once for all 64 operating points.
 let n = 0
 while n < 64
-  alterparam code = $&n
-  reset
+  let coarse = floor(n / 8)
+  let fine = n - 8 * coarse
+  let level = supply * (coarse eq 0)
+  alter @v.xcode.vc0[dc] = $&level
+  let level = supply * (coarse eq 1)
+  alter @v.xcode.vc1[dc] = $&level
+  let level = supply * (coarse eq 2)
+  alter @v.xcode.vc2[dc] = $&level
+  let level = supply * (coarse eq 3)
+  alter @v.xcode.vc3[dc] = $&level
+  let level = supply * (coarse eq 4)
+  alter @v.xcode.vc4[dc] = $&level
+  let level = supply * (coarse eq 5)
+  alter @v.xcode.vc5[dc] = $&level
+  let level = supply * (coarse eq 6)
+  alter @v.xcode.vc6[dc] = $&level
+  let level = supply * (coarse eq 7)
+  alter @v.xcode.vc7[dc] = $&level
+  let level = supply * (fine eq 0)
+  alter @v.xcode.vf0[dc] = $&level
+  let level = supply * (fine eq 1)
+  alter @v.xcode.vf1[dc] = $&level
+  let level = supply * (fine eq 2)
+  alter @v.xcode.vf2[dc] = $&level
+  let level = supply * (fine eq 3)
+  alter @v.xcode.vf3[dc] = $&level
+  let level = supply * (fine eq 4)
+  alter @v.xcode.vf4[dc] = $&level
+  let level = supply * (fine eq 5)
+  alter @v.xcode.vf5[dc] = $&level
+  let level = supply * (fine eq 6)
+  alter @v.xcode.vf6[dc] = $&level
+  let level = supply * (fine eq 7)
+  alter @v.xcode.vf7[dc] = $&level
   op
-  let currents[n] = op1.i(vhold)
-  destroy op1
+  set point = $curplot
+  setplot const
+  let currents[n] = {$point}.i(vhold)
+  destroy $point
   let n = n + 1
 end
 let steps = 100 * (currents[1,63] / currents[0,62] - 1)

@@ -99,7 +99,7 @@ The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, O
 | `make sim CORNER=ss VDD=1.62 TEMP=-40` | runs the whole macro on transistors at code 32 and prints frequency, duty cycle and supply current |
 | `make trim CORNER=ff VREF_ERR=+2.5` | runs the trim search in d_cosim against the transistor oscillator and prints the code, both reference pins and the trimmed frequency |
 | `make mc SEEDS=30` | runs fixed-seed mismatch on the comparator and the current generator, and prints the charging current's sigma (i_ua) |
-| `make layout pex` | draws the core with layout/coqlo_core.tcl into build/layout, runs DRC (Magic and the kit's KLayout deck), netgen LVS and extraction with each drawn leaf's own row, then reruns the dac, drift and trim benches on the extracted core |
+| `make layout pex` | draws the core with one Magic script per drawn block in layout/ into build/layout, runs DRC (Magic and the kit's KLayout deck), netgen LVS and extraction with each drawn leaf's own row, then reruns the dac, drift and trim benches on the extracted core |
 | `make crossings` | runs the osc, startup, dac, loop, comp and igen benches at the crossings of the specification's ranges (crossings/coqlo_crossings.toml), outside CI; doc/crossings.md keeps the results |
 | `python -m coqlo.model sweep --codes 0:63 --temp -40:105` | prints the model's frequency per code at each corner, the drift at the trimmed code over temperature and supply, and the trim yield over 1000 mismatch draws, from the parameters in coqlo/params |
 | `make model-params MODEL_RUN=build/signoff/coqlo` | copies the parameters that the model bench of a sign-off run wrote into coqlo/params |
@@ -117,7 +117,7 @@ The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, O
 | xschem | the leaf schematics, drawn by hand with the reason for each size beside its device |
 | xschem/gen_rdac.py | writes xschem/coqlo_rdac.sch, the string and its tap tree, the one schematic typed out by a script |
 | spice | hand-written levels above the leaves: coqlo_igen, coqlo_core and the macro coqlo_osc |
-| layout | coqlo_core.tcl, the Magic script that draws coqlo_ota, coqlo_rdac, coqlo_mirror and coqlo_comp from the kit's device generators |
+| layout | one Magic script for each drawn block (coqlo_ota, coqlo_rdac, coqlo_mirror, coqlo_comp), each built from the kit's device generators, and paint.tcl, the placing and painting primitives they share |
 | rtl | the trim logic and its d_cosim wrapper |
 | benches | one ngspice deck per row of the specification, and the bench fixtures |
 | coqlo | the drift and model command benches, the period model and its measurements |

@@ -160,3 +160,27 @@ Seen: the sweep printed +0.61% at ff, 105 C, 1.62 V, where the core runs of the 
 Cause: the sweep scaled the current of every code by the temperature ratio of code 32, while the capacitance at that point had been worked out with the current of the trimmed code (code 4).
 
 Fix: the current of each code is fitted over temperature on its own. The sweep then gives +0.84% there.
+
+## The frequency moved 2.5% with the MOS corner at one R and C
+
+Seen: with R and C held at one corner at 27 C and 1.8 V, going from ss to ff devices lowered the frequency at a fixed code by about 2.5%, so the crossings of MOS against passives, not the sign-off corners, were the frequency's extremes, and trim ran out of codes there.
+
+Cause: not the transistors. The kit's res_high_po body width follows the MOS corner's poly CD (sw_polycd), about 0.011 um each way, which moved the 0.69 um string by 1.6% each way (a lone 47.6 kOhm resistor read 53.36 kOhm with ss devices and 55.09 kOhm with ff devices, both with high R). The dVgs, Ron and the mirror together moved the current by under 0.2%, and the faster comparator and shaper of ff devices took back about 0.7% (share bench at the four extremes, schematic).
+
+Fix: the string's segments are res_high_po_2p85, which the same shift moves 0.4% each way. The residue, about -0.8% of current, is now nearly cancelled by the timing share.
+
+## The loop lost phase margin with a larger OTA pair
+
+Seen: with the OTA pair at 32 units of 10/4 and one of 10/4 (for a quarter of the pair's mismatch), the loop bench gave 53.6 to 57 deg, against 60.
+
+Cause: the wide side's drain and gate-drain overlap doubled, which brought the pole at the wide cascode's source down near 2 MHz, and the loop crossed over near 300 kHz. Making the load mirror larger as well (8/16) lowered its own pole, and keeping the old 160/2 wide side moved dVgs by 18 mV, because the two sides then had different lengths.
+
+Fix: the loop capacitor grew from a 20 x 20 um to a 30 x 30 um MIM, which halves the crossover, and the loads stay at 4/8. The loop bench gives 66.2 deg at ff on the schematic.
+
+## Steps that grew along the string
+
+Seen: after the string moved to 2.85 um segments, the nominal steps rose from 0.881% at code 0 to 0.889% at code 62 (dac bench at ss, schematic).
+
+Cause: gen_rdac.py took the resistor's contacts as 71 Ohm from a single length. A fit at 40 and 80 um gives 143 Ohm and 113.9 Ohm/um at 27 C, so every segment was about 72 Ohm long, which matters most on the short segments at the top of the string.
+
+Fix: the generator uses the two-length fit, and the steps lie between 0.881% and 0.884% at every code at ss.
