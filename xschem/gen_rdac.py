@@ -7,7 +7,7 @@ from pathlib import Path
 # Loop resistance at code 32 (string below the tap, two switches and Ron) at 27 C.
 # It puts 100 kHz about two codes from either end of the range at the four
 # extremes of MOS against R and C at 27 C and 1.8 V.
-R_MID = 724e3
+R_MID = 717e3
 # one code step in current
 STEP = 1.0088
 # Ron (W=1.5 L=1 at 1.2 V) and two tap switches, taken out of the string
