@@ -6,22 +6,10 @@ source [file join [file dirname [file normalize [info script]]] paint.tcl]
 
 # Tap ring 0.5 um wide with contacts and metal1 all round, outer edge given.
 proc mirror_ring {diff cont x1 y1 x2 y2} {
-    set sides [list \
-        [list $x1 $y1 $x2 [expr {$y1 + 0.5}]] \
-        [list $x1 [expr {$y2 - 0.5}] $x2 $y2] \
-        [list $x1 $y1 [expr {$x1 + 0.5}] $y2] \
-        [list [expr {$x2 - 0.5}] $y1 $x2 $y2]]
-    foreach side $sides {
-        lassign $side a b c d
-        paint_box $diff $a $b $c $d
-        foreach {layer inset edge} [list $cont 0.13 0.165 locali 0.05 0.165 mcon 0.2 0.165 metal1 0.1 0.075] {
-            if {$c - $a > $d - $b} {
-                paint_box $layer [expr {$a + $inset}] [expr {$b + $edge}] [expr {$c - $inset}] [expr {$d - $edge}]
-            } else {
-                paint_box $layer [expr {$a + $edge}] [expr {$b + $inset}] [expr {$c - $edge}] [expr {$d - $inset}]
-            }
-        }
-    }
+    tap_strip $diff $cont $x1 $y1 $x2 [expr {$y1 + 0.5}]
+    tap_strip $diff $cont $x1 [expr {$y2 - 0.5}] $x2 $y2
+    tap_strip $diff $cont $x1 $y1 [expr {$x1 + 0.5}] $y2
+    tap_strip $diff $cont [expr {$x2 - 0.5}] $y1 $x2 $y2
 }
 
 proc draw_coqlo_mirror {} {

@@ -4,18 +4,6 @@
 
 source [file join [file dirname [file normalize [info script]]] paint.tcl]
 
-# Substrate tap strip 0.5 um wide, with contacts and metal1 along its length.
-proc ota_tap {x1 y1 x2 y2} {
-    paint_box psubdiff $x1 $y1 $x2 $y2
-    foreach {layer inset side} {psubdiffcont 0.13 0.165 locali 0.05 0.165 mcon 0.2 0.165 metal1 0.1 0.075} {
-        if {$x2 - $x1 > $y2 - $y1} {
-            paint_box $layer [expr {$x1 + $inset}] [expr {$y1 + $side}] [expr {$x2 - $inset}] [expr {$y2 - $side}]
-        } else {
-            paint_box $layer [expr {$x1 + $side}] [expr {$y1 + $inset}] [expr {$x2 - $side}] [expr {$y2 - $inset}]
-        }
-    }
-}
-
 # A generator device centred on (x, y).
 proc ota_put {type name x y args} {
     lassign [place $type $name $x $y {*}$args] x1 y1 x2 y2
@@ -58,11 +46,11 @@ proc draw_coqlo_ota {} {
     set bus_x2 [expr {$width - $bus_x1}]
 
     # tap ring and a strip between rows
-    ota_tap 0 0 0.5 $height
-    ota_tap [expr {$width - 0.5}] 0 $width $height
+    tap_strip psubdiff psubdiffcont 0 0 0.5 $height
+    tap_strip psubdiff psubdiffcont [expr {$width - 0.5}] 0 $width $height
     for {set j 0} {$j <= $rows} {incr j} {
         set y [expr {$j * $pitch_y}]
-        ota_tap 0 $y $width [expr {$y + 0.5}]
+        tap_strip psubdiff psubdiffcont 0 $y $width [expr {$y + 0.5}]
     }
 
     # pair array

@@ -45,6 +45,19 @@ proc via_pads {cut x y {painter paint_box}} {
     }
 }
 
+# Tap strip of diffusion kind diff (psubdiff or nsubdiff) with contacts kind
+# cont, li and metal1 along its length.
+proc tap_strip {diff cont x1 y1 x2 y2} {
+    paint_box $diff $x1 $y1 $x2 $y2
+    foreach {layer inset side} [list $cont 0.13 0.165 locali 0.05 0.165 mcon 0.2 0.165 metal1 0.1 0.075] {
+        if {$x2 - $x1 > $y2 - $y1} {
+            paint_box $layer [expr {$x1 + $inset}] [expr {$y1 + $side}] [expr {$x2 - $inset}] [expr {$y2 - $side}]
+        } else {
+            paint_box $layer [expr {$x1 + $side}] [expr {$y1 + $inset}] [expr {$x2 - $side}] [expr {$y2 - $inset}]
+        }
+    }
+}
+
 # A port label on metal, in the top cell, in the schematic's port order.
 proc pin {name layer x1 y1 x2 y2 index} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
