@@ -2,6 +2,8 @@ Coqlo osc bench: whole macro at a forced code
 .include ../spice/coqlo_osc.spice
 .include fixtures.spice
 .param vref_err=0 code=32
+* the drift command, which reads only the frequency, asks for a shorter run
+.csparam stop_us=110
 
 Vsupply vdd 0 {vdd}
 Vload vdd_load 0 {vdd}
@@ -19,7 +21,8 @@ save v(vdd) v(clk_out) v(xosc.xcore.ramp) i(vsupply)
 * With a 20 ns maximum step, a held latch of the divider sometimes settled in
 * its other state as a discharge pulse began at -40 C, a runt of about 30 ns
 * on CLK_OUT. None was seen with 14 ns, and 5 ns keeps a margin.
-tran 1n 110u 0 5n
+let stop = stop_us * 1e-6
+tran 1n $&stop 0 5n
 let half = v(vdd)[0] / 2
 
 * four whole periods after two to settle

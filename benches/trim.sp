@@ -2,6 +2,8 @@ Coqlo trim bench: search by the trim logic in d_cosim, then the frequency at the
 .include ../spice/coqlo_osc.spice
 .include fixtures.spice
 .param vref_err=0
+* the drift command needs only the code, so it stops the run at DONE
+.csparam code_only=0
 
 * supply, reference and enable
 Vsupply vdd 0 {vdd}
@@ -77,32 +79,44 @@ if t_done lt 2u
   echo "Error: DONE was high before START"
 end
 let half = v(vdd)[0] / 2
-meas tran t_rise when v(clk_out)=$&half rise=last
-meas tran t_fall when v(clk_out)=$&half fall=last
-let t_end = t_done + 14 * (t_rise - t_fall)
-delete all
-stop when time gt $&t_end
-resume
+if code_only eq 1
+  let t_end = t_done + 200n
+  delete all
+  stop when time gt $&t_end
+  resume
+  let last = length(time) - 1
+  let code_volts = v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)
+  let code = code_volts[last] / (2 * half)
+  let done = v(done)[last] gt half
+  print code done
+else
+  meas tran t_rise when v(clk_out)=$&half rise=last
+  meas tran t_fall when v(clk_out)=$&half fall=last
+  let t_end = t_done + 14 * (t_rise - t_fall)
+  delete all
+  stop when time gt $&t_end
+  resume
 
-* frequency over four periods, after one period to settle
-meas tran t_first when v(clk_out)=$&half rise=2 td=$&t_done
-meas tran t_fifth when v(clk_out)=$&half rise=6 td=$&t_done
-meas tran vref12_v avg v(vref12) from=$&t_first to=$&t_fifth
-meas tran vref06_v avg v(vref06) from=$&t_first to=$&t_fifth
-meas tran done_low min v(done) from=$&t_first to=$&t_fifth
-let code_volts = v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)
-meas tran code_first find code_volts at=$&t_first
-meas tran code_last find code_volts at=$&t_fifth
-if abs(code_first - code_last) gt 0.1 * half
-  echo "Error: the code moved after DONE"
+  * frequency over four periods, after one period to settle
+  meas tran t_first when v(clk_out)=$&half rise=2 td=$&t_done
+  meas tran t_fifth when v(clk_out)=$&half rise=6 td=$&t_done
+  meas tran vref12_v avg v(vref12) from=$&t_first to=$&t_fifth
+  meas tran vref06_v avg v(vref06) from=$&t_first to=$&t_fifth
+  meas tran done_low min v(done) from=$&t_first to=$&t_fifth
+  let code_volts = v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)
+  meas tran code_first find code_volts at=$&t_first
+  meas tran code_last find code_volts at=$&t_fifth
+  if abs(code_first - code_last) gt 0.1 * half
+    echo "Error: the code moved after DONE"
+  end
+  if done_low lt half
+    echo "Error: DONE fell after the search"
+  end
+  let code = code_last / (2 * half)
+  let done = done_low gt half
+  let freq_khz = 4 / (t_fifth - t_first) / 1e3
+  let freq_err_pct = 100 * (freq_khz / 100 - 1)
+  print code freq_khz freq_err_pct vref12_v vref06_v done
 end
-if done_low lt half
-  echo "Error: DONE fell after the search"
-end
-let code = code_last / (2 * half)
-let done = done_low gt half
-let freq_khz = 4 / (t_fifth - t_first) / 1e3
-let freq_err_pct = 100 * (freq_khz / 100 - 1)
-print code freq_khz freq_err_pct vref12_v vref06_v done
 .endc
 .end

@@ -13,7 +13,9 @@ TEMPERATURES = (-40, 27, 105)
 SUPPLIES = (1.62, 1.8, 1.98)
 REFERENCE = (27, 1.8)
 CODES = range(64)
-WORKERS = 3
+# the seventh rising edge comes near 67 us at the trimmed code, at any corner
+OSC_STOP_US = 80
+WORKERS = 9
 SECONDS = 1800
 
 TEMP_LINE = re.compile(r"(?im)^[ \t]*\.temp[ \t]+\S+[ \t]*$")
@@ -79,15 +81,20 @@ def _linked(text, folder):
     return SIM_ARGS_PATH.sub(link, text)
 
 
-def compose(deck, header, netlist, root, overrides, folder):
+def compose(deck, header, netlist, root, overrides, folder, settings=None):
     """A run deck: the bench's title, the header, the cells, the bench and the overriding .param lines.
 
     Relative .include paths are made absolute from the bench's own folder, since the run
-    happens elsewhere, and $ROOT becomes the project root.
+    happens elsewhere, and $ROOT becomes the project root. Settings replace the deck's
+    own .csparam lines, each of which must be there once.
     """
     deck = Path(deck).resolve()
     title, _, body = deck.read_text(errors="replace").partition("\n")
     body = ROOT_WORD.sub(lambda match: str(root), body)
+    for name, value in (settings or {}).items():
+        body, found = re.subn(rf"(?m)^\.csparam {re.escape(name)}=\S+$", f".csparam {name}={value}", body)
+        if found != 1:
+            raise DeckError(f"{deck} has no single '.csparam {name}=' line")
 
     lines = []
     for line in body.split("\n"):
@@ -100,13 +107,13 @@ def compose(deck, header, netlist, root, overrides, folder):
     return _linked(text, Path(folder)) + "\n"
 
 
-def simulate(deck, header, netlist, root, folder, temperature, supply, overrides):
+def simulate(deck, header, netlist, root, folder, temperature, supply, overrides, settings=None):
     """Run one bench at one temperature and supply, and return its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     copy = folder / "header.spice"
     copy.write_text(at_conditions(header, temperature, supply))
-    text = compose(deck, copy, netlist, root, {"vdd": f"{supply:g}", **overrides}, folder)
+    text = compose(deck, copy, netlist, root, {"vdd": f"{supply:g}", **overrides}, folder, settings)
 
     log = run(text, folder, SECONDS)
 
@@ -145,15 +152,16 @@ def measure_drift(environ, root):
     osc_deck = root / environ.get("COQLO_OSC_DECK", "benches/osc.sp")
     common = {"vref_err": 0}
 
-    # Code at 27 C and 1.8 V
-    log = simulate(trim_deck, header, netlist, root, runs / "trim", *REFERENCE, common)
+    # Code at 27 C and 1.8 V; the search's run ends at DONE
+    log = simulate(trim_deck, header, netlist, root, runs / "trim", *REFERENCE, common, {"code_only": 1})
     code = trimmed_code(log)
 
     # Every temperature and supply at that code
     def oscillate(point):
         temperature, supply = point
         folder = runs / f"osc_{tag(temperature)}_{tag(supply)}"
-        log = simulate(osc_deck, header, netlist, root, folder, temperature, supply, common | {"code": code})
+        log = simulate(osc_deck, header, netlist, root, folder, temperature, supply, common | {"code": code},
+                       {"stop_us": OSC_STOP_US})
         return figure(log, "freq_khz")
 
     points = [(temperature, supply) for temperature in TEMPERATURES for supply in SUPPLIES]

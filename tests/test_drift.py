@@ -178,6 +178,20 @@ def test_sim_args_paths_are_linked(tmp_path):
         drift.compose(deck, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, {}, tmp_path / "other")
 
 
+def test_settings_replace_csparam_lines(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("Settings\n.csparam stop_us=110\n.csparam code_only=0\n.end\n")
+    text = drift.compose(deck, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, {}, tmp_path,
+                         {"stop_us": 80})
+    assert ".csparam stop_us=80\n" in text
+    assert ".csparam code_only=0\n" in text
+    assert "stop_us=110" not in text
+
+    with pytest.raises(drift.DeckError, match="csparam step_ns"):
+        drift.compose(deck, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, {}, tmp_path,
+                      {"step_ns": 5})
+
+
 @pytest.mark.parametrize("number, spelling", [(-40, "m40"), (27, "27"), (105, "105"), (1.62, "1v62"), (1.8, "1v80"), (1.98, "1v98")])
 def test_tags(number, spelling):
     assert drift.tag(number) == spelling
