@@ -8,8 +8,9 @@ from pathlib import Path
 # It puts 100 kHz about two codes from either end of the range at the four
 # extremes of MOS against R and C at 27 C and 1.8 V.
 R_MID = 717e3
-# one code step in current
-STEP = 1.0088
+# One code step in current. At 0.88% one of 30 seeds gave a 0.901% step with
+# ss devices and low R and C at -40 C and 1.62 V.
+STEP = 1.0087
 # Ron (W=1.5 L=1 at 1.2 V) and two tap switches, taken out of the string
 R_FIXED = 6.5e3
 # res_high_po_2p85 at 27 C: two contacts plus the body per um of length
