@@ -4,30 +4,53 @@ Before the corners are closed, each block's shortest bench runs once at the cros
 
 | Crossing | Process | R and C | VDD | Temperature |
 |---|---|---|---|---|
-| ff_hot_low | ff | low | 1.62 V | 105 C |
-| ss_hot_high | ss | high | 1.98 V | 105 C |
-| ff_cold_low | ff | low | 1.62 V | -40 C |
-| ss_low_rc | ss | low | 1.62 V | -40 C |
-| ff_high_rc | ff | high | 1.98 V | 105 C |
-| sf | sf | typical | 1.8 V | 27 C |
-| fs | fs | typical | 1.8 V | 27 C |
+| ff_hot_low | ff | low | 1.62 V | 0.852 to 0.874%
+| ss_hot_high | ss | high | 1.98 V | 0.856 to 0.875%
+| ff_cold_low | ff | low | 1.62 V | 0.864 to 0.882%
+| ss_low_rc | ss | low | 1.62 V | 0.856 to 0.889%
+| ff_high_rc | ff | high | 1.98 V | 0.853 to 0.873%
+| sf | sf | typical | 1.8 V | 0.866 to 0.880%
+| fs | fs | typical | 1.8 V | 0.864 to 0.879%
+| ss_high_27 | ss | high | 1.8 V | 27 C |
+| ss_low_27 | ss | low | 1.8 V | 27 C |
+| ff_high_27 | ff | high | 1.8 V | 27 C |
+| ff_low_27 | ff | low | 1.8 V | 27 C |
 
-The dac, loop, comp and igen benches ran on 2026-12-24 from the tree of commit 8e9886b, except that the ramp's MIM units were still 26.2 um, which none of those four benches sees. The comp and igen benches ran with their 30 fixed seeds at each crossing. The osc and startup benches ran again on 2026-12-24 from the tree of commit b132890 (`signoff sim crossings/coqlo_crossings.toml osc` and `startup` at the seven crossings), after the shaper gained its pulse latch and the ramp units became 26.05 um.
+The comp and igen benches run with their 30 fixed seeds at each crossing.
 
 ## Results
 
-| Crossing | osc: mid-code kHz, duty, shortest half period | startup: code, first period | dac: steps, range up and down | loop: phase margin | comp: offset sigma | igen: drift over 30 seeds |
-|---|---|---|---|---|---|---|
-| ff_hot_low | 126.81, 49.999%, 3.94 us | 5, 16.5 us | 0.867 to 0.875%, +30.9%, -24.3% | 64.6 deg | 1.39 mV | -0.49 to +0.21% |
-| ss_hot_high | 79.86, 50.000%, 6.26 us | 58, 17.1 us | 0.869 to 0.879%, +31.0%, -24.4% | 68.9 deg | 1.40 mV | -0.66 to +0.23% |
-| ff_cold_low | 126.12, 49.999%, 3.96 us | 6, 17.2 us | 0.883 to 0.887%, +31.4%, -24.5% | 64.3 deg | 1.47 mV | -0.49 to +0.21% |
-| ss_low_rc | 129.49, 49.999%, 3.86 us | 3, 18.0 us | 0.882 to 0.886%, +31.4%, -24.5% | 65.1 deg | 1.50 mV | -0.83 to +0.29% |
-| ff_high_rc | 78.08, 50.000%, 6.40 us | 60, 16.7 us | 0.865 to 0.876%, +30.9%, -24.3% | 68.6 deg | 1.39 mV | -0.51 to +0.17% |
-| sf | 98.40, 49.999%, 5.08 us | 34, 17.6 us | 0.881 to 0.883%, +31.3%, -24.5% | 67.3 deg | 1.50 mV | -0.75 to +0.29% |
-| fs | 99.56, 50.000%, 5.02 us | 33, 16.8 us | 0.880 to 0.882%, +31.3%, -24.5% | 66.2 deg | 1.40 mV | 0.0 to +0.40% |
+| Crossing | osc: mid-code kHz, duty, shortest half period | startup: code, first period | dac: steps, range up and down | dac: steps over 30 seeds | loop: phase margin | comp: offset sigma | igen: drift over 30 seeds |
+|---|---|---|---|---|---|---|---|
+| ff_hot_low | 128.01, 49.999%, 3.90 us | 4, 18.8 us | 0.857 to 0.865%, +30.6%, -24.1% | 0.852 to 0.874% | 65.4 deg | 1.39 mV | -0.68 to +0.50% |
+| ss_hot_high | 78.67, 50.000%, 6.35 us | 59, 20.1 us | 0.859 to 0.870%, +30.7%, -24.2% | 0.856 to 0.875% | 69.2 deg | 1.40 mV | -0.83 to +0.46% |
+| ff_cold_low | 128.10, 49.999%, 3.90 us | 4, 20.4 us | 0.871 to 0.874%, +30.9%, -24.3% | 0.864 to 0.882% | 64.5 deg | 1.49 mV | -0.68 to +0.50% |
+| ss_low_rc | 128.44, 49.999%, 3.89 us | 3, 22.2 us | 0.870 to 0.872%, +30.9%, -24.2% | 0.856 to 0.889% | 65.2 deg | 1.51 mV | -1.01 to +0.54% |
+| ff_high_rc | 78.70, 50.000%, 6.35 us | 59, 19.0 us | 0.856 to 0.867%, +30.6%, -24.1% | 0.853 to 0.873% | 68.9 deg | 1.39 mV | -0.48 to +0.42% |
+| sf | 98.31, 49.999%, 5.09 us | 34, 21.2 us | 0.871 to 0.873%, +30.9%, -24.3% | 0.866 to 0.880% | 67.1 deg | 1.50 mV | -0.94 to +0.54% |
+| fs | 99.49, 50.000%, 5.03 us | 33, 19.5 us | 0.870 to 0.872%, +30.9%, -24.2% | 0.864 to 0.879% | 66.9 deg | 1.40 mV | -0.16 to +0.38% |
 
-Every block works at every crossing, and every row that these benches print is met there except main_typical, which the specification holds at tt only. No runt appeared (the shortest half period is 3.86 us). The startup bench's code search finds a code inside the range at every crossing, from 3 to 60.
+These runs are from the tree of commit a632768 (loop, igen and comp, which the string's step does not reach) and of commit fdfed23, whose string steps by 0.87% (dac, osc and startup), on 2026-12-25: `signoff sim crossings/coqlo_crossings.toml BENCH` at the seven crossings, core extracted. The dac bench runs its 30 seeds at every crossing, and the seeded steps lie between 0.852% and 0.889% over all 210 runs. With the earlier 0.88% step one seed gave 0.901% at ss_low_rc, which is why the step is now 0.87%.
+
+Every block works at every crossing, and every row that these benches print is met there except main_typical, which the specification holds at tt only. No runt appeared (the shortest half period is 3.89 us). The first period is now 18.8 to 22.2 us, about 3 us longer than before the mirror and the OTA's loop capacitor grew, and within the 25 us limit.
+
+## Trim at the extremes of MOS against passives
+
+The last four crossings are the frequency's own extremes at the trim's temperature and supply. There the trim bench runs the logic's search in d_cosim against the whole macro, with the reference at -2.5% and +2.5%, and reads the frequency at the held code (`make crossings`, core extracted, tree of commit a632768).
+
+| Extreme | Reference | Held code | Frequency | Error | Codes spare |
+|---|---|---|---|---|---|
+| ss_high_27 | -2.5% | 60 | 99.671 kHz | -0.33% | 3 at the top |
+| ss_high_27 | +2.5% | 61 | 99.765 kHz | -0.23% | 2 at the top |
+| ff_high_27 | -2.5% | 60 | 99.575 kHz | -0.43% | 3 at the top |
+| ff_high_27 | +2.5% | 61 | 99.634 kHz | -0.37% | 2 at the top |
+| ss_low_27 | -2.5% | 2 | 100.30 kHz | +0.30% | 2 at the bottom |
+| ss_low_27 | +2.5% | 3 | 100.35 kHz | +0.35% | 3 at the bottom |
+| ff_low_27 | -2.5% | 2 | 100.06 kHz | +0.06% | 2 at the bottom |
+| ff_low_27 | +2.5% | 3 | 100.07 kHz | +0.07% | 3 at the bottom |
+
+Every extreme trims within 0.75% and keeps at least two codes at the end of the range that it approaches. Before the string's segments were widened, ss devices with low R and C held code 0 and 1, and ff devices with high R and C held codes 62 and 63, because the kit moves the poly resistor's width with the MOS corner (see the design review). The MOS corner now moves the frequency by 0.24% at most at one R and C (osc bench at codes 0 and 63 on the extracted core, tree of commit cdf92d1).
 
 ## The case that failed before the shaper change
 
-In the earlier run, ff devices with high R and C at 105 C and 1.98 V gave 75.2 kHz at mid-code. Reaching 100 kHz needed about +33% of charging current against the +30.9% that the string gives above mid-code, and the startup bench's code search stopped at code 63. The comparator's release, which was part of the pulse and longest at that crossing, has since left the period, so the same crossing now gives 78.1 kHz and trims at code 60. The fast end is the tighter one now: ss devices with low R and C at -40 C and 1.62 V trim at code 3.
+In the earlier run, ff devices with high R and C at 105 C and 1.98 V gave 75.2 kHz at mid-code. Reaching 100 kHz needed about +33% of charging current against the +30.9% that the string gives above mid-code, and the startup bench's code search stopped at code 63. The comparator's release, which was part of the pulse and longest at that crossing, has since left the period, so the same crossing gave 78.1 kHz, and the startup bench's code nearest 100 kHz there was 60. That code is the startup bench's estimate at the crossing's own temperature and supply, not a trim, which runs at 27 C and 1.8 V (section above).
