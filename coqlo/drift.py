@@ -16,7 +16,7 @@ CODES = range(64)
 # the seventh rising edge comes near 67 us at the trimmed code, at any corner
 OSC_STOP_US = 80
 WORKERS = 9
-SECONDS = 1800
+SECONDS = 2700
 
 TEMP_LINE = re.compile(r"(?im)^[ \t]*\.temp[ \t]+\S+[ \t]*$")
 VDD_LINE = re.compile(r"(?im)^[ \t]*\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$")
