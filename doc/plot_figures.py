@@ -187,8 +187,7 @@ def plot_trim(parameters, trimmed, run, output):
     for axis, corner in zip(axes, model.CORNERS):
         record, grid = parameters[corner]
         for offset in ("m", "p"):
-            rate, drawn = model.trim_yield(grid[model.REFERENCE], record["sigma_current_pct"],
-                                           record["sigma_delay_ns"], offset)
+            rate, drawn = model.trim_yield(grid[model.REFERENCE], model.mismatch_of(record), offset)
             colour = OFFSET_COLOURS[offset]
             axis.hist(np.clip(drawn, bins[0], bins[-1]), bins=bins, histtype="step", color=colour,
                       label=f"{model.OFFSETS[offset]:+g}%, {100 * rate:.1f}% in")
