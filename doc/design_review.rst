@@ -208,3 +208,70 @@ Mending R1 and R6 changed the shaper: a latch set by the comparator and reset by
      - For the model: its hold term comes from a shaper run that includes the latch.
      - model_agreement, not built
 
+
+Review of the drawn core
+------------------------
+
+The drawn core of 2524ed6 was rerun from a clean clone and run with short decks at the MOS x R/C extremes (ss and ff devices, each with high and with low R and C, at 27 C and 1.8 V), with the core extracted where it is drawn. Every locked row passed at the three corners. These findings were built into the core in this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1. Trim coverage at the extremes
+     - ss devices with low R and C held code 1 with the reference at +2.5%, and ff devices with high R and C held code 62, so a die 1 sigma off in current would not trim there.
+     - major
+     - P4 and P5 below, and code 32 placed one code faster (loop resistance 717 kOhm at code 32), so 100 kHz lies about two codes from either end at the four extremes.
+     - trim bench at the extremes (`make crossings`), results in the crossings' record
+   * - P2. DAC steps under mismatch
+     - 17 of 30 seeds at tt had a step above 0.9% (largest 0.911%, 0.913% at ss). A step is one 0.69 um segment of 9 to 17 um, which carries its whole mismatch.
+     - major
+     - Segments of 2.85 um, 42 to 72 um long, which have a quarter of the mismatch, and a fit of the resistor's contacts at two lengths, so every nominal step lies between 0.872% and 0.884% at the three corners.
+     - rows dac_step_max_mc and dac_step_min_mc, 30 seeds at tt, ss and ff
+   * - P3. The model's check was not independent
+     - C, the delay, the offset and the pulse came from the same core runs that the agreement was judged against.
+     - major
+     - C from its own ramp run, and the model's error printed at points that no parameter was fitted on.
+     - row model_unfitted
+   * - P4. The MOS share of the frequency
+     - At one R and C, ss to ff devices moved the frequency by -2.35% at code 63 (high R and C) and -2.49% at code 0 (low R and C), osc bench on the extracted core.
+     - major
+     - The share bench split it (see below). The poly CD term was 3.2% and the string is now 2.85 um wide.
+     - share and osc benches at the extremes
+   * - P5. The charging current's mismatch
+     - 0.82% to 0.90% sigma over 30 seeds, against 0.6%.
+     - major
+     - The mirror's main devices from 50/12.5 to 80/20 (same W/L, so the same headroom), the OTA pair from 5/2 units to 10/4 units, and the loop capacitor from 20 x 20 um to 30 x 30 um to keep the phase margin.
+     - igen bench, 30 seeds (`make mc`)
+
+The MOS share
+~~~~~~~~~~~~~
+
+The share bench (benches/share.sp, in the crossings' configuration) prints the terms of the charging current at code 32 with R and C held at one corner, and a lone 47.6 kOhm resistor at the old and the new segment width. With high R and C, from ss to ff devices, on the schematic of 2524ed6:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - ss to ff
+   * - res_high_po 0.69 um alone (poly CD of the MOS corner)
+     - +3.24% of resistance
+   * - Whole loop resistance
+     - +3.10%
+   * - Ron (5.18 to 4.47 kOhm of 805 kOhm)
+     - -0.09% of the loop
+   * - dVgs of the 1:32 pair (119.25 to 118.32 mV)
+     - -0.13% of V_R
+   * - Mirror ratio
+     - +0.01%
+   * - Charging current
+     - -3.13%
+   * - Comparator, shaper and pulse (frequency less current, osc bench)
+     - +0.6% to +0.8%
+
+So the slope factor and Ron were never the problem. The kit ties the poly resistor's width to the MOS corner's poly CD, about 0.011 um each way, which is 1.6% of a 0.69 um segment. At 2.85 um the same shift is 0.39% (53.46 against 53.87 kOhm for the lone resistor, share bench), and the current moves by -0.67% from ss to ff, which the faster timing of ff devices nearly cancels. The osc bench on the extracted core then gives -0.11% at code 63 with high R and C, and -0.24% and -0.13% at codes 0 and 63 with low R and C.
