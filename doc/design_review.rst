@@ -226,12 +226,12 @@ The drawn core of 2524ed6 was rerun from a clean clone and run with short decks 
    * - P1. Trim coverage at the extremes
      - ss devices with low R and C held code 1 with the reference at +2.5%, and ff devices with high R and C held code 62, so a die 1 sigma off in current would not trim there.
      - major
-     - P4 and P5 below, and code 32 placed one code faster (loop resistance 717 kOhm at code 32), so 100 kHz lies about two codes from either end at the four extremes.
-     - trim bench at the extremes (`make crossings`), results in the crossings' record
+     - P4 and P5 below, and code 32 placed one code faster (loop resistance 717 kOhm at code 32) from osc runs at codes 0 and 63 on the extracted core. Every extreme now holds a code within 0.34% with one to three codes spare, and the sign-off corners hold codes 2 and 3 (ff) and 61 and 62 (ss).
+     - trim bench at the extremes (`make crossings`), results in the crossings' record; trim bench in CI
    * - P2. DAC steps under mismatch
      - 17 of 30 seeds at tt had a step above 0.9% (largest 0.911%, 0.913% at ss). A step is one 0.69 um segment of 9 to 17 um, which carries its whole mismatch.
      - major
-     - Segments of 2.85 um, 42 to 72 um long, which have a quarter of the mismatch, and a fit of the resistor's contacts at two lengths, so every nominal step lies between 0.872% and 0.884% at the three corners.
+     - Segments of 2.85 um, 42 to 72 um long, which have a quarter of the mismatch, a fit of the resistor's contacts at two lengths, and a step of 0.87% instead of 0.88%, because one seed gave 0.901% with ss devices and low R and C at -40 C and 1.62 V. The nominal steps lie between 0.858% and 0.874% at the three corners (core extracted).
      - rows dac_step_max_mc and dac_step_min_mc, 30 seeds at tt, ss and ff
    * - P3. The model's check was not independent
      - C, the delay, the offset and the pulse came from the same core runs that the agreement was judged against.
@@ -246,7 +246,7 @@ The drawn core of 2524ed6 was rerun from a clean clone and run with short decks 
    * - P5. The charging current's mismatch
      - 0.82% to 0.90% sigma over 30 seeds, against 0.6%.
      - major
-     - The mirror's main devices from 50/12.5 to 80/20 (same W/L, so the same headroom), the OTA pair from 5/2 units to 10/4 units, and the loop capacitor from 20 x 20 um to 30 x 30 um to keep the phase margin.
+     - The mirror's main devices from 50/12.5 to 80/20 (same W/L, so the same headroom), the OTA pair from 5/2 units to 10/4 units, and the loop capacitor from 20 x 20 um to 30 x 30 um to keep the phase margin (65.0 deg at ff). The sigma is now 0.56% with the core extracted. The larger gate area on VBP and the slower loop lengthen the first period by about 3 us (21.5 us at ss).
      - igen bench, 30 seeds (`make mc`)
 
 The MOS share

@@ -2,7 +2,7 @@
 
 Coqlo is a 100 kHz relaxation-oscillator hard macro with production trim, built in SKY130 at 1.8 V. It is the sampling and wake-up timebase of a sensor chip. After one trim at 27 C it is meant to hold 100 kHz within 0.75%, and to drift no more than 2.5% from -40 to 105 C and from 1.62 to 1.98 V.
 
-A current generator charges a MIM capacitor from zero up to the 0.6 V reference. When the ramp reaches it, the comparator fires the discharge switch through a shaper, and a divide-by-two flip-flop turns the discharge pulses into a 50% clock. The charging current is set by a 6-bit unary string of res_high_po segments, and the trim logic finds the code at production test by counting a 16 MHz clock over four output periods.
+A current generator charges a MIM capacitor from zero up to the 0.6 V reference. When the ramp reaches it, the comparator fires the discharge switch through a shaper, and a divide-by-two flip-flop turns the discharge pulses into a 50% clock. The charging current is set by a 6-bit unary string of res_high_po segments, and the trim logic finds the code at production test by counting a 16 MHz clock over four output periods. The segments are 2.85 um wide because the kit moves a poly resistor's width with the MOS corner's poly CD. On 0.69 um segments that moved the frequency by about 2.5% between ss and ff devices at one R and C, which made the crossings of MOS and passives, not the sign-off corners, the ends of the trim range. It is now 0.24% at most.
 
 ```
  VREF12 --+--> bias ----> OTA (1:N weak-inversion pair) --> follower --+
@@ -52,40 +52,42 @@ Between the two, the logic drives the macro's one-hot tap selects SEL_C[7:0] and
 
 With EN high and CLK_TRIM running, a rising edge on START begins the search. For each of bits 5 down to 0 the logic waits one output period, counts CLK_TRIM over four periods and keeps the bit when the count is above 640, which means the oscillator is slow. Of the last kept and the last dropped trial it holds the one whose count is nearer 640, and raises DONE. When no bit was kept, a seventh trial counts code 0. A search takes about 350 us. OVR puts OVR_CODE on the decoders at any time, so a code stored elsewhere can be forced after power-up.
 
-Code 32 sits about 1.2 codes below 100 kHz at typical (98.99 kHz in the osc bench at tt, CI run of commit 833cc5d), because the slow and fast corners are not symmetric about typical, and the trim uses codes 3 to 60 over the corners. One code moves the frequency by about 0.88%.
+Code 32 sits about 1.3 codes below 100 kHz at typical (98.90 kHz in the osc bench at tt, CI run of commit eac23e5). This puts 100 kHz one to three codes from the end of the range at each of the four extremes of MOS against R and C at 27 C and 1.8 V, where the trim bench holds codes 1 to 62 (doc/crossings.md). Over the sign-off corners the trim uses codes 2 to 62, and one code moves the frequency by about 0.87%.
 
 ## Results
 
-The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of commit 833cc5d on 2026-12-24 with an empty HOME (verdict SIGNOFF PASS for coqlo and for each drawn leaf, exit 0). The drawn core (coqlo_ota, coqlo_rdac, coqlo_mirror, coqlo_comp) is simulated from its extracted layout, capacitance only, and the other leaves from their schematics with junction areas and estimated wire loads; signoff labels such mixed runs "schematic". Each row is judged at tt, ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 105 C, low R and C) unless its limit names one corner. The datasheet (doc/datasheet.md) gives the same figures for a chip team, with the trim procedure and plots.
+The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of commit eac23e5 on 2026-12-25 with an empty HOME (verdict SIGNOFF PASS for coqlo and for each drawn leaf, exit 0). The drawn core (coqlo_ota, coqlo_rdac, coqlo_mirror, coqlo_comp) is simulated from its extracted layout, capacitance only, and the other leaves from their schematics with junction areas and estimated wire loads; signoff labels such mixed runs "schematic". Each row is judged at tt, ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 105 C, low R and C) unless its limit names one corner. The datasheet (doc/datasheet.md) gives the same figures for a chip team, with the trim procedure and plots.
 
 | Row | Limit | Worst, corner | Status |
 |---|---|---|---|
-| Mid-code frequency (main_typical) | 95 to 105 kHz at tt | 98.99 kHz | met |
+| Mid-code frequency (main_typical) | 95 to 105 kHz at tt | 98.90 kHz | met |
 | Duty cycle at mid-code (main_corners) | 49 to 51% | 49.999% (ss) | met |
-| Trimmed frequency error, reference at -2.5% and +2.5% (trim_freq) | within 0.75% | -0.33% (ff, +2.5%), codes 3 to 60 | met |
-| Drift at the trimmed code, highest (drift_high) | at most 2.5% | +0.82% (ff, 105 C, 1.62 V) | met |
-| Drift at the trimmed code, lowest (drift_low) | at least -2.5% | -0.64% (ss, -40 C, 1.62 V) | met |
-| DAC step, smallest and largest (dac_step_min, dac_step_max) | 0.25% to 0.9% | 0.867% (ff), 0.885% (ss) | met |
-| DAC range above and below mid-code (dac_range_up, dac_range_down) | at least 15% | +31.0%, -24.3% (ff) | met |
+| Trimmed frequency error, reference at -2.5% and +2.5% (trim_freq) | within 0.75% | +0.34% (ff, +2.5%), codes 2 to 62 | met |
+| Drift at the trimmed code, highest (drift_high) | at most 2.5% | +0.52% (ff, 105 C, 1.62 V) | met |
+| Drift at the trimmed code, lowest (drift_low) | at least -2.5% | -0.33% (ss, -40 C, 1.62 V) | met |
+| DAC step, smallest and largest (dac_step_min, dac_step_max) | 0.25% to 0.9% | 0.858% (ff), 0.874% (ss) | met |
+| DAC step over 30 seeds at each corner (dac_step_min_mc, dac_step_max_mc) | 0.25% to 0.9% | 0.854% (ff), 0.887% (ss) | met |
+| DAC range above and below mid-code (dac_range_up, dac_range_down) | at least 15% | +30.6%, -24.1% (ff) | met |
 | Comparator offset sigma, 30 samples (comp_offset) | at most 2 mV | 1.40 mV (tt) | met |
-| Charging-current drift, worst of 30 samples (igen_drift_high, igen_drift_low) | within 2% | +0.22%, -0.66% (tt) | met |
-| Supply current (supply_current) | at most 15 uA at tt | 11.25 uA, macro alone | met, logic leakage not included (pending) |
-| First full period after EN (first_period) | at most 25 us | 17.76 us (ss) | met |
-| Loop phase margin, codes 0, 32, 63 (loop_phase_margin) | at least 60 deg | 64.1 deg (ff) | met |
-| Shortest CLK_OUT half period (clock_min_half, startup_min_half) | at least 2 us | 3.94 us, 4.92 us (ff) | met |
-| Model's trimmed frequency against the transistors' (model_agreement) | within 1% | +0.015% (ss), codes 33, 59, 4 | met |
+| Charging-current drift, worst of 30 samples (igen_drift_high, igen_drift_low) | within 2% | +0.48%, -0.83% (tt) | met |
+| Supply current (supply_current) | at most 15 uA at tt | 11.23 uA, macro alone | met, logic leakage not included (pending) |
+| First full period after EN (first_period) | at most 25 us | 21.54 us (ss) | met |
+| Loop phase margin, codes 0, 32, 63 (loop_phase_margin) | at least 60 deg | 65.0 deg (ff) | met |
+| Shortest CLK_OUT half period (clock_min_half, startup_min_half) | at least 2 us | 3.91 us, 4.91 us (ff) | met |
+| Model's trimmed frequency against the transistors' (model_agreement) | within 1% | -0.024% (ss), codes 33, 61, 2 | met |
+| Model against osc runs where nothing was fitted (model_unfitted) | within 0.3% | 0.043% (ff) | met |
 | Failed checks of the logic testbench (logic_bench) | 0 | 0 of 234 | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | met |
 | Routing, DRC and antenna violations of the logic (flow_violations) | 0 | 0 | met |
 | Worst setup and hold slack of the logic, 5% derate (flow_setup_slack, flow_hold_slack) | at least 0 | 34.22 ns (slow), 0.0995 ns (fast) | met |
-| Drift, stretch (drift_high_stretch, drift_low_stretch) | within 1% | +0.82% (ff), -0.64% (ss) | met (stretch) |
-| Cycle jitter, .noise estimate, stretch (cycle_jitter) | at most 50 ppm | 152.5 ppm (ff) | missed (stretch) |
+| Drift, stretch (drift_high_stretch, drift_low_stretch) | within 1% | +0.52% (ff), -0.33% (ss) | met (stretch) |
+| Cycle jitter, .noise estimate, stretch (cycle_jitter) | at most 50 ppm | 149.8 ppm (ff) | missed (stretch) |
 
-Each drawn leaf passes DRC (Magic and the kit's KLayout deck), LVS and its own row on the extracted cell in the same run: rdac_step_max, ota_dvgs, mirror_error and comp_offset_sys. All four planted faults were caught: fault-loop-cap misses loop_phase_margin, fault-mirror-width misses main_typical, fault-logic-neighbour fails logic_bench, and fault-layout-via fails the comparator's LVS. With the mirror-width fault applied, the model bench's current at mid-code moves from 1.0018 to 1.1029 uA and its trimmed code from 33 to 22 (model bench at tt on a patched copy of commit 0c0295d), and the osc bench gives 108.35 kHz at mid-code.
+Each drawn leaf passes DRC (Magic and the kit's KLayout deck), LVS and its own row on the extracted cell in the same run: rdac_step_max, ota_dvgs, mirror_error and comp_offset_sys. All four planted faults were caught: fault-loop-cap misses loop_phase_margin, fault-mirror-width misses main_typical, fault-logic-neighbour fails logic_bench, and fault-layout-via fails the comparator's LVS. With the mirror-width fault applied (output side 88 um wide against 80), the osc bench gives 108.22 kHz at mid-code in the same run. Its effect on the model's current was measured on the earlier 50 um mirror (1.0018 to 1.1029 uA at mid-code, model bench at tt on a patched copy of commit 0c0295d) and was not measured again on the 80 um one.
 
-The model (coqlo/model.py) builds the period as T = 2(t1 + tau + tr) with t1 = C (VREF06 + offset) / I. The current per code comes from the current generator at DC, and the ramp capacitance, comparator offset and delay and the pulse from short runs of the whole core at two codes either side of the trimmed one, at every corner and at -40, 27 and 105 C by 1.62, 1.8 and 1.98 V. Its trimmed code is the one the logic's own rule picks (33 at tt, 59 at ss, 4 at ff), and its frequency there agrees with the whole macro within 0.016%. The transistors' side of model_agreement is a 20 us run of the whole core from the same bench, so it is not independent of the runs the terms came from; the drift bench's own 110 us osc runs at the same codes (99.82, 99.71 and 100.09 kHz at 27 C and 1.8 V) lie within 0.04% of the model too. Over 1000 seeded mismatch draws per corner and reference offset (current sigma 0.87% to 0.90%, delay sigma about 8 ns, both from seeded block runs), every die trims within 0.75%, the worst at 0.52%. These model figures come from the model bench of that CI run, and the committed parameters in coqlo/params, which the sweep reads, come from the same bench run on commit 8344f82 with identical results.
+The model (coqlo/model.py) builds the period as T = 2(t1 + tau + tr) with t1 = C (VREF06 + offset(I) - restart) / I and offset(I) = offset0 + k C / I, because a slower ramp trips the comparator later. The current per code comes from the current generator at DC, every code at 27 C and 1.8 V and every ninth code elsewhere. C, the comparator's offset and delay and the pulse come from a block run of the ramp, comparator and shaper charged by the current generator, at codes 2, 32 and 61 at -40, 27 and 105 C, and at the trimmed code at 1.62 and 1.98 V. Its trimmed code is the one the logic's own rule picks (33 at tt, 61 at ss, 2 at ff). There its frequency agrees with a whole-core run within 0.025% (model_agreement), and it agrees within 0.043% with separate osc-bench runs at points that no term was fitted on: code 63, the lowest code that oscillates in the osc window, and the trimmed code less 8 at -40 and 105 C (model_unfitted, limit 0.3%). Thirty seeded runs give the charging current's sigma (0.55% to 0.57%), each string step's own sigma (0.002% of the current) and the delay's sigma (10 to 10.5 ns). Over 1000 draws of all three per corner and reference offset, the sweep prints the share of dies that trim within 0.75%, at the sign-off corners and at the four extremes. These figures come from the model bench of the CI run of commit eac23e5, and coqlo/params holds the parameters of that run, with the extremes' from `make model-extremes` on the same tree.
 
-The charging current's sigma at mid-code is 0.89% with the core extracted (igen, 30 seeds, tt, run of commit 733f201). Over 1.62 to 1.98 V the trimmed frequency moves by at most 0.08% at tt, 0.18% at ff and 0.22% at ss (drift bench, supply_span_pct). The whole run took 37 minutes 44 seconds on 8 cores and 225 CPU-minutes, over the aim of 30 minutes and 200 CPU-minutes (see signoff/pending).
+The charging current's sigma at mid-code is 0.56% with the core extracted (igen, 30 seeds, tt, same run), and the MOS corner moves the frequency by 0.24% at most at one R and C (osc bench at codes 0 and 63 at the four extremes, core extracted). Over 1.62 to 1.98 V the trimmed frequency moves by at most 0.08% at tt, 0.18% at ff and 0.22% at ss (drift bench, supply_span_pct). The whole run took 58 minutes 6 seconds on 8 cores, against the aim of 30 minutes (see signoff/pending).
 
 signoff/pending lists every part that is not built yet and every figure that is not met, with its reason.
 
@@ -100,9 +102,10 @@ The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, O
 | `make trim CORNER=ff VREF_ERR=+2.5` | runs the trim search in d_cosim against the transistor oscillator and prints the code, both reference pins and the trimmed frequency |
 | `make mc SEEDS=30` | runs fixed-seed mismatch on the comparator and the current generator, and prints the charging current's sigma (i_ua) |
 | `make layout pex` | draws the core with one Magic script per drawn block in layout/ into build/layout, runs DRC (Magic and the kit's KLayout deck), netgen LVS and extraction with each drawn leaf's own row, then reruns the dac, drift and trim benches on the extracted core |
-| `make crossings` | runs the osc, startup, dac, loop, comp and igen benches at the crossings of the specification's ranges (crossings/coqlo_crossings.toml), outside CI; doc/crossings.md keeps the results |
+| `make crossings` | runs the osc, startup, dac, loop, comp and igen benches at the crossings of the specification's ranges, and the osc and trim benches at the four extremes of MOS against R and C (crossings/coqlo_crossings.toml), outside CI; doc/crossings.md keeps the results |
 | `python -m coqlo.model sweep --codes 0:63 --temp -40:105` | prints the model's frequency per code at each corner, the drift at the trimmed code over temperature and supply, and the trim yield over 1000 mismatch draws, from the parameters in coqlo/params |
-| `make model-params MODEL_RUN=build/signoff/coqlo` | copies the parameters that the model bench of a sign-off run wrote into coqlo/params |
+| `make model-params MODEL_RUN=build/signoff/coqlo` | copies the parameters that the model bench of a sign-off run wrote into coqlo/params (MODEL_CORNERS names the corners) |
+| `make model-extremes` | runs the model bench at the four extremes of MOS against R and C, outside CI, and copies their parameters into coqlo/params |
 | `make logic-bench` | runs the trim logic's self-checking testbench around the model's period table and its reset test in Icarus, and prints failures and x_outputs |
 | `make flow` | takes the trim logic through the stock OpenROAD flow on sky130hd at 16 MHz into build/flow and prints violations and the worst setup and hold slack at the slow and fast corners with a 5% derate |
 | `python3 doc/plot_figures.py --run NAME` | redraws the datasheet's plots from a sign-off run folder and the model's parameters (needs matplotlib) |

@@ -36,20 +36,20 @@ Every block works at every crossing, and every row that these benches print is m
 
 ## Trim at the extremes of MOS against passives
 
-The last four crossings are the frequency's own extremes at the trim's temperature and supply. There the trim bench runs the logic's search in d_cosim against the whole macro, with the reference at -2.5% and +2.5%, and reads the frequency at the held code (`make crossings`, core extracted, tree of commit a632768).
+The last four crossings are the frequency's own extremes at the trim's temperature and supply. There the trim bench runs the logic's search in d_cosim against the whole macro, with the reference at -2.5% and +2.5%, and reads the frequency at the held code (the trim bench through crossings/coqlo_crossings.toml, as `make crossings` runs it, core extracted, tree of commit 852722b, 2026-12-25).
 
 | Extreme | Reference | Held code | Frequency | Error | Codes spare |
 |---|---|---|---|---|---|
-| ss_high_27 | -2.5% | 60 | 99.671 kHz | -0.33% | 3 at the top |
-| ss_high_27 | +2.5% | 61 | 99.765 kHz | -0.23% | 2 at the top |
-| ff_high_27 | -2.5% | 60 | 99.575 kHz | -0.43% | 3 at the top |
-| ff_high_27 | +2.5% | 61 | 99.634 kHz | -0.37% | 2 at the top |
-| ss_low_27 | -2.5% | 2 | 100.30 kHz | +0.30% | 2 at the bottom |
-| ss_low_27 | +2.5% | 3 | 100.35 kHz | +0.35% | 3 at the bottom |
-| ff_low_27 | -2.5% | 2 | 100.06 kHz | +0.06% | 2 at the bottom |
-| ff_low_27 | +2.5% | 3 | 100.07 kHz | +0.07% | 3 at the bottom |
+| ss_high_27 | -2.5% | 61 | 100.21 kHz | +0.21% | 2 at the top |
+| ss_high_27 | +2.5% | 62 | 100.30 kHz | +0.30% | 1 at the top |
+| ff_high_27 | -2.5% | 61 | 100.12 kHz | +0.12% | 2 at the top |
+| ff_high_27 | +2.5% | 62 | 100.17 kHz | +0.17% | 1 at the top |
+| ss_low_27 | -2.5% | 1 | 99.749 kHz | -0.25% | 1 at the bottom |
+| ss_low_27 | +2.5% | 2 | 99.794 kHz | -0.21% | 2 at the bottom |
+| ff_low_27 | -2.5% | 2 | 100.33 kHz | +0.33% | 2 at the bottom |
+| ff_low_27 | +2.5% | 3 | 100.34 kHz | +0.34% | 3 at the bottom |
 
-Every extreme trims within 0.75% and keeps at least two codes at the end of the range that it approaches. Before the string's segments were widened, ss devices with low R and C held code 0 and 1, and ff devices with high R and C held codes 62 and 63, because the kit moves the poly resistor's width with the MOS corner (see the design review). The MOS corner now moves the frequency by 0.24% at most at one R and C (osc bench at codes 0 and 63 on the extracted core, tree of commit cdf92d1).
+Every extreme trims within 0.75% and keeps at least one code at the end of the range that it approaches. The same trims with the string's earlier 0.88% step (tree of commit a632768) held codes 60 and 61 at the top and 2 and 3 at the bottom, so the smaller step took about half a code from each end. Before the string's segments were widened, ss devices with low R and C held codes 0 and 1, and ff devices with high R and C held codes 62 and 63, because the kit moves the poly resistor's width with the MOS corner (see the design review). The MOS corner now moves the frequency by 0.24% at most at one R and C (osc bench at codes 0 and 63 on the extracted core, tree of commit cdf92d1).
 
 ## The case that failed before the shaper change
 
