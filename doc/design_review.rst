@@ -236,7 +236,7 @@ The drawn core of 2524ed6 was rerun from a clean clone and run with short decks 
    * - P3. The model's check was not independent
      - C, the delay, the offset and the pulse came from the same core runs that the agreement was judged against.
      - major
-     - C from its own ramp run, and the model's error printed at points that no parameter was fitted on.
+     - C, the offset, the delay and the pulse from a block run of the ramp, comparator and shaper charged by the current generator at codes 2, 32 and 61, and the core runs at a 5 ns step. The model's error at points that no term was fitted on is at most 0.043% (CI run of eac23e5), and the yield draws each string step's error and a delay sigma from 30 seeds.
      - row model_unfitted
    * - P4. The MOS share of the frequency
      - At one R and C, ss to ff devices moved the frequency by -2.35% at code 63 (high R and C) and -2.49% at code 0 (low R and C), osc bench on the extracted core.

@@ -184,3 +184,19 @@ Seen: after the string moved to 2.85 um segments, the nominal steps rose from 0.
 Cause: gen_rdac.py took the resistor's contacts as 71 Ohm from a single length. A fit at 40 and 80 um gives 143 Ohm and 113.9 Ohm/um at 27 C, so every segment was about 72 Ohm long, which matters most on the short segments at the top of the string.
 
 Fix: the generator uses the two-length fit, and the steps lie between 0.881% and 0.884% at every code at ss.
+
+## The model missed at the slowest code
+
+Seen: with its terms fitted at two codes (16 and 48), the model missed the osc bench by 0.34% at code 0 and 105 C with ff devices (model bench, schematic).
+
+Cause: the comparator's offset is not fixed. A slower ramp leaves the pair longer near its threshold, so it trips later, and a fit at two codes put all of that into the delay.
+
+Fix: the ramp block runs at codes 2, 32 and 61, and the offset carries a term in C / I (offset(I) = offset0 + k C / I). The model then agrees with the osc bench within 0.043% at every point that no term was fitted on (CI run of eac23e5).
+
+## Trim runs that ran out of time
+
+Seen: eight trim runs at the extremes of MOS against R and C, started while three model benches ran beside them, all ended by signoff's 30-minute limit before DONE.
+
+Cause: the trim deck on the redrawn core takes 28 to 32 minutes even with eight runs alone on eight cores, so any other load pushes it past 30.
+
+Fix: the trim and drift benches may take 45 minutes (minutes = 45, and 2700 s for each of the drift command's own runs). The slower deck itself is listed with the CI budget.
