@@ -1,6 +1,6 @@
 # Coqlo datasheet
 
-Coqlo is a 100 kHz relaxation-oscillator hard macro for the wake-up timebase of a sensor chip, in SKY130 at 1.8 V. A current set by a 6-bit unary string of poly segments charges a MIM capacitor from zero up to the 0.6 V reference. When the ramp crosses it, a comparator fires a latched discharge pulse of fixed RC length, and a divide-by-two flip-flop makes a 50% clock out of the pulses. The string carries the 1:32 pair's PTAT voltage on top of VREF06, and an NMOS in deep triode at its foot trims the balance against the poly's temperature coefficient. The code is found once at production test by the trim logic, which counts a 16 MHz clock over four output periods and binary-searches the string.
+Coqlo is a 100 kHz relaxation-oscillator hard macro for the wake-up timebase of a sensor chip, in SKY130 at 1.8 V. A current set by a 6-bit unary string of 2.85 um poly segments charges a MIM capacitor from zero up to the 0.6 V reference. When the ramp crosses it, a comparator fires a latched discharge pulse of fixed RC length, and a divide-by-two flip-flop makes a 50% clock out of the pulses. The string carries the 1:32 pair's PTAT voltage on top of VREF06, and an NMOS in deep triode at its foot trims the balance against the poly's temperature coefficient. The code is found once at production test by the trim logic, which counts a 16 MHz clock over four output periods and binary-searches the string.
 
 Every figure below names its run and its source. "Transistors, core extracted" means the whole macro in ngspice with the drawn core (OTA, string, mirror and comparator) from its extracted layout and the other leaves from their schematics with junction areas and estimated wire loads. "Model" means the period model of coqlo/model.py with parameters from its block runs. Each figure is given at the three sign-off corners unless it says otherwise:
 
@@ -58,18 +58,21 @@ A new START restarts the search at any time. RST_N low returns the logic to code
 
 ## Code range and frequency per code
 
-A higher code selects a shorter string and a higher frequency. The 63 segments are geometric, so every step is about 0.88% at every code.
+A higher code selects a shorter string and a higher frequency. The 63 segments are geometric, so every step is about 0.87% at every code.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Frequency at code 0 | 75.56 kHz | 60.84 kHz | 96.71 kHz | model, run of 8344f82 |
-| Frequency at code 63 | 128.15 kHz | 103.06 kHz | 164.21 kHz | model, run of 8344f82 |
-| Frequency at code 32, 27 C, 1.8 V | 98.99 kHz | | | transistors, core extracted, CI run of 833cc5d |
-| Smallest and largest step of the charging current | 0.881%, 0.883% | 0.882%, 0.885% | 0.867%, 0.875% | transistors, core extracted, CI run of 833cc5d |
-| Range above and below code 32 | +31.3%, -24.5% | +31.4%, -24.5% | +31.0%, -24.3% | transistors, core extracted, CI run of 833cc5d |
-| Code held by the trim (reference at -2.5% and +2.5%) | 33 to 34 | 59 to 60 | 3 to 4 | transistors, core extracted, CI run of 833cc5d |
+| Frequency at code 32, 27 C, 1.8 V | 98.90 kHz | | | transistors, core extracted, CI run of eac23e5 |
+| Smallest and largest step of the charging current | 0.871%, 0.872% | 0.871%, 0.874% | 0.858%, 0.866% | transistors, core extracted, CI run of eac23e5 |
+| Smallest and largest step over 30 mismatch seeds | | | | 0.854% to 0.887% over the three corners, transistors, core extracted, CI run of eac23e5 |
+| Range above and below code 32 | +30.9%, -24.2% | +30.9%, -24.3% | +30.6%, -24.1% | transistors, core extracted, CI run of eac23e5 |
+| Code held by the trim (reference at -2.5% and +2.5%) | 33 to 34 | 61 to 62 | 2 to 3 | transistors, core extracted, CI run of eac23e5 |
 
-The trim keeps three to four codes in hand at each end of the range over the corners. The frequency for every code at each corner is printed by `python -m coqlo.model sweep --codes 0:63`.
+The frequency for every code at each corner is printed by `python -m coqlo.model sweep --codes 0:63`.
+
+### Production spread
+
+At one R and C, the MOS corner moves the frequency by 0.24% at most, so the ends of the trim range are set by the kit's R and C corners and the reference. At the four extremes of MOS against R and C at 27 C and 1.8 V (ss and ff devices, each with high and with low R and C) the trim bench holds codes 1 to 62 with the reference at either sign, each within 0.34% and with at least one code to spare at the end it approaches (doc/crossings.md, trim bench on the extracted core, tree of commit 852722b).
 
 ![Frequency against code](codes.png)
 
@@ -79,10 +82,10 @@ The trim bench runs the logic in d_cosim against the whole macro with the 16 MHz
 
 | Reference error | tt | ss | ff |
 |---|---|---|---|
-| -2.5% | +0.23% | +0.10% | -0.31% |
-| +2.5% | +0.26% | +0.15% | -0.33% |
+| -2.5% | +0.11% | +0.21% | +0.33% |
+| +2.5% | +0.17% | +0.30% | +0.34% |
 
-Limit: within 0.75% at every corner. Transistors, core extracted, CI run of 833cc5d.
+Limit: within 0.75% at every corner. Transistors, core extracted, CI run of eac23e5.
 
 ![Trim error](trim.png)
 
@@ -92,37 +95,43 @@ The drift bench trims at 27 C and 1.8 V by the logic's own search, then runs the
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Highest drift | +0.01% | +0.05% | +0.82% (105 C, 1.62 V) |
-| Lowest drift | -0.56% | -0.64% (-40 C, 1.62 V) | -0.63% |
+| Highest drift | +0.00% | +0.05% | +0.52% (105 C, 1.62 V) |
+| Lowest drift | -0.28% | -0.33% (-40 C, 1.62 V) | -0.22% |
 | Supply span, 1.62 to 1.98 V | 0.08% | 0.22% | 0.18% |
 
-Limit: within 2.5% (stretch aim 1%). Transistors, core extracted, CI run of 833cc5d.
+Limit: within 2.5% (stretch aim 1%). Transistors, core extracted, CI run of eac23e5.
 
 ![Frequency against temperature](drift.png)
 
 ## Trim yield
 
-Local mismatch moves a die's frequency before trim. The model bench measures it by seeded block runs at each corner: the charging current's sigma over 30 seeds and the comparator and shaper delay's sigma over 8 seeds of the whole core. The model then draws 1000 dies, runs the logic's search on each (with a random clock phase in every count) and counts the dies held within 0.75%.
+Local mismatch moves a die's frequency before trim. The model bench measures it by 30 seeded block runs at each corner: the charging current's sigma at the trimmed code, the sigma of each string step, and the sigma of the comparator and shaper delay. The model then draws 1000 dies, each with its own current scale, step errors and delay, runs the logic's search on each (with a random clock phase in every count) and counts the dies held within 0.75%.
 
-| Corner | Current sigma | Delay sigma | Yield, reference -2.5% | Yield, reference +2.5% | Worst error |
-|---|---|---|---|---|---|
-| tt | 0.88% | 8.3 ns | 100% | 100% | 0.51% |
-| ss | 0.90% | 8.2 ns | 100% | 100% | 0.50% |
-| ff | 0.87% | 8.4 ns | 100% | 100% | 0.52% |
+| Corner | Current sigma | Step sigma | Delay sigma | Yield, reference -2.5% | Yield, reference +2.5% | Worst error |
+|---|---|---|---|---|---|---|
+| tt | 0.56% | 0.002% | 10.2 ns | 100% | 100% | 0.51% |
+| ss | 0.57% | 0.002% | 10.0 ns | 100% | 100% | 0.49% |
+| ff | 0.55% | 0.002% | 10.5 ns | 100% | 100% | 0.50% |
+| ss_high_27 | 0.57% | 0.002% | 10.0 ns | 100% | 100% | 0.49% |
+| ss_low_27 | 0.60% | 0.002% | 10.2 ns | 100% | 100% | 0.50% |
+| ff_high_27 | 0.53% | 0.002% | 10.3 ns | 100% | 100% | 0.50% |
+| ff_low_27 | 0.55% | 0.002% | 10.5 ns | 100% | 100% | 0.50% |
 
-Model, parameters from the run of 8344f82. The model's trimmed frequency agrees with the whole macro at the same code within 0.016% (model_agreement, limit 1%), and within 0.04% of the drift bench's separate osc runs at those codes (CI run of 833cc5d).
+The last four rows are the extremes of MOS against R and C at 27 C and 1.8 V, where the yield is printed and not bound.
+
+Model, parameters from the model bench of the CI run of eac23e5 (sign-off corners) and from the same bench at the extremes on the same tree. The model's trimmed frequency agrees with a whole-core run at the same code within 0.025% (model_agreement, limit 1%), and with osc-bench runs at points where no term was fitted within 0.043% (model_unfitted, limit 0.3%).
 
 ## Supply current
 
-11.25 uA at tt, 1.8 V, 27 C, oscillating at code 32 (transistors, core extracted, CI run of 833cc5d; limit 15 uA). This figure is the macro alone. The trim logic's leakage with its clock stopped is not in it yet: a run of the logic's 371 gates alone on the kit's cell netlists gave 3.8 nA at tt, which would add 0.03%, but the two together in one deck were too slow for CI (signoff/pending). With EN low the macro draws 13 nA at tt (schematic osc runs).
+11.23 uA at tt, 1.8 V, 27 C, oscillating at code 32 (transistors, core extracted, CI run of eac23e5; limit 15 uA). This figure is the macro alone. The trim logic's leakage with its clock stopped is not in it yet: a run of the logic's 371 gates alone on the kit's cell netlists gave 3.8 nA at tt, which would add 0.03%, but the two together in one deck were too slow for CI (signoff/pending). With EN low the macro draws 13 nA at tt (schematic osc runs).
 
 ## Start-up
 
-The first full output period ends within 17.8 us of EN rising, at the code nearest 100 kHz (ss; 17.2 us at tt and 16.5 us at ff; limit 25 us). The shortest CLK_OUT high or low time from the first rising edge on is 4.9 us, so no runt reaches the load. Transistors, core extracted, CI run of 833cc5d.
+The first full output period ends within 21.5 us of EN rising, at the code nearest 100 kHz (ss; 20.3 us at tt and 18.8 us at ff; limit 25 us). The shortest CLK_OUT high or low time from the first rising edge on is 4.9 us, so no runt reaches the load. Transistors, core extracted, CI run of eac23e5.
 
 ## Jitter
 
-The cycle jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter bench integrates the .noise of the comparator and of the current generator over the ramp and refers it to time through the ramp's slope. The estimate is 147 ppm rms at tt, 146 ppm at ss and 152 ppm at ff (CI run of 833cc5d), against a stretch aim of 50 ppm. The charging current's noise on 4.7 pC per ramp dominates.
+The cycle jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter bench integrates the .noise of the comparator and of the current generator over the ramp and refers it to time through the ramp's slope. The estimate is 147 ppm rms at tt, 149 ppm at ss and 150 ppm at ff (CI run of eac23e5), against a stretch aim of 50 ppm. The charging current's noise on 4.7 pC per ramp dominates.
 
 ## Comparison
 
@@ -134,10 +143,10 @@ The table sets Coqlo beside the RC oscillator of "Low power consumption, high pr
 | Frequency | 100 kHz | 11.6 kHz |
 | Supply | 1.62 to 1.98 V | 2.5 to 5.5 V |
 | Temperature | -40 to 105 C | -40 to 125 C |
-| Trim | 6 bits, 0.88% per step, by an on-chip search | 5 bits by fuses, 0.3% per step |
-| Frequency error over temperature | -0.64% to +0.82% (worst corner, after trim) | -0.3% to +0.79% of the period |
+| Trim | 6 bits, 0.87% per step, by an on-chip search | 5 bits by fuses, 0.3% per step |
+| Frequency error over temperature | -0.33% to +0.52% (worst corner, after trim) | -0.3% to +0.79% of the period |
 | Supply sensitivity | 0.6%/V (0.22% over 0.36 V, ss) | 0.31%/V |
-| Current | 11.3 uA at 1.8 V (20 uW) | 5.1 uA at most (28.6 uW) |
+| Current | 11.2 uA at 1.8 V (20 uW) | 5.1 uA at most (28.6 uW) |
 | Source of the figures | transistors over three process corners, core extracted | Spectre simulation, typical process |
 
 The paper's supply range is wider and its current lower. Coqlo's figures hold at the slow and fast process corners with the extracted core, and its search trims the part at test without fuses.
