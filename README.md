@@ -85,7 +85,7 @@ The figures below come from the whole sign-off run that `.ci/run` made on a clea
 
 Each drawn leaf passes DRC (Magic and the kit's KLayout deck), LVS and its own row on the extracted cell in the same run: rdac_step_max, ota_dvgs, mirror_error and comp_offset_sys. All four planted faults were caught: fault-loop-cap misses loop_phase_margin, fault-mirror-width misses main_typical, fault-logic-neighbour fails logic_bench, and fault-layout-via fails the comparator's LVS. With the mirror-width fault applied (output side 88 um wide against 80), the osc bench gives 108.22 kHz at mid-code in the same run. Its effect on the model's current was measured on the earlier 50 um mirror (1.0018 to 1.1029 uA at mid-code, model bench at tt on a patched copy of commit 0c0295d) and was not measured again on the 80 um one.
 
-The model (coqlo/model.py) builds the period as T = 2(t1 + tau + tr) with t1 = C (VREF06 + offset(I) - restart) / I and offset(I) = offset0 + k C / I, because a slower ramp trips the comparator later. The current per code comes from the current generator at DC, every code at 27 C and 1.8 V and every ninth code elsewhere. C, the comparator's offset and delay and the pulse come from a block run of the ramp, comparator and shaper charged by the current generator, at codes 2, 32 and 61 at -40, 27 and 105 C, and at the trimmed code at 1.62 and 1.98 V. Its trimmed code is the one the logic's own rule picks (33 at tt, 61 at ss, 2 at ff). There its frequency agrees with a whole-core run within 0.025% (model_agreement), and it agrees within 0.043% with separate osc-bench runs at points that no term was fitted on: code 63, the lowest code that oscillates in the osc window, and the trimmed code less 8 at -40 and 105 C (model_unfitted, limit 0.3%). Thirty seeded runs give the charging current's sigma (0.55% to 0.57%), each string step's own sigma (0.002% of the current) and the delay's sigma (10 to 10.5 ns). Over 1000 draws of all three per corner and reference offset, the sweep prints the share of dies that trim within 0.75%, at the sign-off corners and at the four extremes. These figures come from the model bench of the CI run of commit eac23e5, and coqlo/params holds the parameters of that run, with the extremes' from `make model-extremes` on the same tree.
+The model (coqlo/model.py) builds the period as T = 2(t1 + tau + tr) with t1 = C (VREF06 + offset(I) - restart) / I and offset(I) = offset0 + k C / I, because a slower ramp trips the comparator later. The current per code comes from the current generator at DC, every code at 27 C and 1.8 V and every ninth code elsewhere. C, the comparator's offset and delay and the pulse come from a block run of the ramp, comparator and shaper charged by the current generator, at codes 2, 32 and 61 at -40, 27 and 105 C, and at the trimmed code at 1.62 and 1.98 V. Its trimmed code is the one the logic's own rule picks (33 at tt, 61 at ss, 2 at ff). There its frequency agrees with a whole-core run within 0.025% (model_agreement), and it agrees within 0.043% with separate osc-bench runs at points that no term was fitted on: code 63, the lowest code that oscillates in the osc window, and the trimmed code less 8 at -40 and 105 C (model_unfitted, limit 0.3%). Thirty seeded runs give the charging current's sigma (0.55% to 0.57%), each string step's own sigma (0.002% of the current) and the delay's sigma (10 to 10.5 ns). Over 1000 draws of all three per corner and reference offset, the sweep prints the share of dies that trim within 0.75%, at the sign-off corners and at the four extremes. These figures come from the model bench of the CI run of commit eac23e5, and coqlo/params holds the parameters of that run, with those of the four extremes from the same bench run through crossings/coqlo_crossings.toml on the same circuits.
 
 The charging current's sigma at mid-code is 0.56% with the core extracted (igen, 30 seeds, tt, same run), and the MOS corner moves the frequency by 0.24% at most at one R and C (osc bench at codes 0 and 63 at the four extremes, core extracted). Over 1.62 to 1.98 V the trimmed frequency moves by at most 0.08% at tt, 0.18% at ff and 0.22% at ss (drift bench, supply_span_pct). The whole run took 58 minutes 6 seconds on 8 cores, against the aim of 30 minutes (see signoff/pending).
 
