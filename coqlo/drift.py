@@ -13,7 +13,7 @@ TEMPERATURES = (-40, 27, 105)
 SUPPLIES = (1.62, 1.8, 1.98)
 REFERENCE = (27, 1.8)
 CODES = range(64)
-# the seventh rising edge comes near 67 us at the trimmed code, at any corner
+# the seventh rising edge came at 72.6 us at the latest over the nine points of every corner
 OSC_STOP_US = 80
 WORKERS = 9
 SECONDS = 2700

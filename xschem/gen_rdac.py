@@ -5,8 +5,8 @@ import textwrap
 from pathlib import Path
 
 # Loop resistance at code 32 (string below the tap, two switches and Ron) at 27 C.
-# It puts 100 kHz about two codes from either end of the range at the four
-# extremes of MOS against R and C at 27 C and 1.8 V.
+# It leaves at least one code beyond the held one at either end of the range at
+# the four extremes of MOS against R and C at 27 C and 1.8 V (trim bench).
 R_MID = 717e3
 # One code step in current. At 0.88% one of 30 seeds gave a 0.901% step with
 # ss devices and low R and C at -40 C and 1.62 V.
@@ -72,7 +72,7 @@ def groups():
     for code in range(63):
         ohms = loop_resistance(code) - loop_resistance(code + 1)
         string.append(res(f"Rs{code}", f"tap{code}", f"tap{code + 1}", length(ohms),
-                          "one 0.88% step each, 2.85 um wide: the poly CD of the MOS "
+                          "one 0.87% step each, 2.85 um wide: the poly CD of the MOS "
                           "corner moves the string 0.4% each way instead of 1.6%"))
     piece = length((loop_resistance(63) - R_FIXED) / BASE_PIECES)
     nodes = ["tap63"] + [f"base{k}" for k in range(1, BASE_PIECES)] + ["bot"]

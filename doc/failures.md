@@ -185,6 +185,14 @@ Cause: gen_rdac.py took the resistor's contacts as 71 Ohm from a single length. 
 
 Fix: the generator uses the two-length fit, and the steps lie between 0.881% and 0.884% at every code at ss.
 
+## One seed's step above 0.9% at a crossing
+
+Seen: with 0.88% steps, one of 30 seeds gave a 0.901% step with ss devices and low R and C at -40 C and 1.62 V (dac bench at the crossings, core extracted), while the sign-off corners stayed below 0.895%.
+
+Cause: the steps' mismatch is widest at that crossing (sigma of the largest step 0.0033% against 0.0022% at ss), and a 0.88% step left only 0.02% for it.
+
+Fix: the string steps by 0.87%. The largest seeded step over the three corners and the seven crossings is now 0.889%, and the smaller step costs about half a code at each end of the range.
+
 ## The model missed at the slowest code
 
 Seen: with its terms fitted at two codes (16 and 48), the model missed the osc bench by 0.34% at code 0 and 105 C with ff devices (model bench, schematic).
