@@ -15,6 +15,9 @@ Xigen vdd 0 en vref12 vref06 selc0 selc1 selc2 selc3 selc4 selc5 selc6 selc7 sel
 Vhold ramp 0 0.3
 
 .control
+* The direct Newton attempt failed at every code and took a third of the run,
+* so gmin stepping starts at once.
+option noopiter
 let currents = vector(64)
 op
 setplot const

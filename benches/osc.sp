@@ -2,8 +2,10 @@ Coqlo osc bench: whole macro at a forced code
 .include ../spice/coqlo_osc.spice
 .include fixtures.spice
 .param vref_err=0 code=32
-* the drift command, which reads only the frequency, asks for a shorter run
+* the drift command and the model read only the frequency, and ask for two
+* periods in a shorter run
 .csparam stop_us=110
+.csparam periods=4
 
 Vsupply vdd 0 {vdd}
 Vload vdd_load 0 {vdd}
@@ -25,22 +27,36 @@ let stop = stop_us * 1e-6
 tran 1n $&stop 0 5n
 let half = v(vdd)[0] / 2
 
-* four whole periods after two to settle
+* whole periods after two to settle
+* Each measure is cleared first, so that a missed edge stops the run instead
+* of keeping the value of the pass before.
+let last = 3 + periods
+let rise3 = -1
+let rise_end = -1
 meas tran rise3 when v(clk_out)=$&half rise=3
-meas tran rise4 when v(clk_out)=$&half rise=4
-meas tran rise5 when v(clk_out)=$&half rise=5
-meas tran rise6 when v(clk_out)=$&half rise=6
-meas tran rise7 when v(clk_out)=$&half rise=7
-meas tran fall3 when v(clk_out)=$&half fall=3
-meas tran fall4 when v(clk_out)=$&half fall=4
-meas tran fall5 when v(clk_out)=$&half fall=5
-meas tran fall6 when v(clk_out)=$&half fall=6
-meas tran ramp_min min v(xosc.xcore.ramp) from=$&rise3 to=$&rise7
-meas tran ramp_max max v(xosc.xcore.ramp) from=$&rise3 to=$&rise7
-meas tran supply avg i(vsupply) from=$&rise3 to=$&rise7
+meas tran rise_end when v(clk_out)=$&half rise=$&last
+if rise3 le 0 or rise_end le rise3
+  echo "Error: rising edges 3 and $&last of CLK_OUT not found"
+end
+let high = 0
+let k = 3
+while k lt last
+  let rise_k = -1
+  let fall_k = -1
+  meas tran rise_k when v(clk_out)=$&half rise=$&k
+  meas tran fall_k when v(clk_out)=$&half fall=$&k
+  if rise_k le 0 or fall_k le rise_k
+    echo "Error: edges of period $&k of CLK_OUT not found"
+  end
+  let high = high + fall_k - rise_k
+  let k = k + 1
+end
+meas tran ramp_min min v(xosc.xcore.ramp) from=$&rise3 to=$&rise_end
+meas tran ramp_max max v(xosc.xcore.ramp) from=$&rise3 to=$&rise_end
+meas tran supply avg i(vsupply) from=$&rise3 to=$&rise_end
 
-let freq_khz = 4 / (rise7 - rise3) / 1e3
-let duty_pct = 100 * (fall3 - rise3 + fall4 - rise4 + fall5 - rise5 + fall6 - rise6) / (rise7 - rise3)
+let freq_khz = periods / (rise_end - rise3) / 1e3
+let duty_pct = 100 * high / (rise_end - rise3)
 let ramp_min_mv = 1000 * ramp_min
 let idd_ua = -1e6 * supply
 print freq_khz duty_pct ramp_min_mv idd_ua

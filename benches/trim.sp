@@ -16,12 +16,9 @@ Xosc vdd 0 vref12 vref06 en sel_c0 sel_c1 sel_c2 sel_c3 sel_c4 sel_c5 sel_c6 sel
 + sel_f0 sel_f1 sel_f2 sel_f3 sel_f4 sel_f5 sel_f6 sel_f7 clk_out coqlo_osc
 Xload vdd 0 clk_out clk_buf bench_load
 
-* logic inputs
-* With slower clock edges the run was shorter, but the simulator sometimes
-* stepped back across a clock event and the logic's co-simulation stopped on
-* a time reversal. The 2 ns edges put a time point on every clock edge.
-Vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 29.25n 62.5n)
-Rclk clk_src clk_trim 100
+* logic inputs, with CLK_TRIM made inside the co-simulation
+Vstrobe strobe_src 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
+Rstrobe strobe_src strobe 100
 Vrst rst_src 0 pulse(0 {vdd} 1u 2n 2n 1 2)
 Rrst rst_src rst_n 100
 Vstart start_src 0 pulse(0 {vdd} 2u 2n 2n 1u 1)
@@ -30,12 +27,12 @@ Vovr ovr_src 0 0
 Rovr ovr_src ovr 100
 
 * trim logic under Icarus
-* Each list runs from the leftmost bit of the logic's vectors: din is
-* CLK_TRIM, RST_N, START, OVR, OVR_CODE[5:0], CLK_OSC and dout is CODE[5:0],
+* Each list runs from the leftmost bit of the logic's vectors: din is the
+* strobe, RST_N, START, OVR, OVR_CODE[5:0], CLK_OSC and dout is CODE[5:0],
 * DONE, SEL_C[7:0], SEL_F[7:0].
-Ain [clk_trim rst_n start ovr ovr ovr ovr ovr ovr ovr clk_buf]
-+ [d_clk d_rst d_start d_ovr d_oc5 d_oc4 d_oc3 d_oc2 d_oc1 d_oc0 d_osc] logic_in
-Alogic [d_clk d_rst d_start d_ovr d_oc5 d_oc4 d_oc3 d_oc2 d_oc1 d_oc0 d_osc]
+Ain [strobe rst_n start ovr ovr ovr ovr ovr ovr ovr clk_buf]
++ [d_strobe d_rst d_start d_ovr d_oc5 d_oc4 d_oc3 d_oc2 d_oc1 d_oc0 d_osc] logic_in
+Alogic [d_strobe d_rst d_start d_ovr d_oc5 d_oc4 d_oc3 d_oc2 d_oc1 d_oc0 d_osc]
 + [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done
 + d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0] trim_logic
 Asel [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0]
@@ -67,7 +64,7 @@ Rf7 f7 sel_f7 1k
 .control
 save vdd clk_out done vref12 vref06 code5 code4 code3 code2 code1 code0
 
-* run until DONE, then about seven periods at the held code
+* run until DONE, then about five periods at the held code
 stop when v(done) gt 0.9
 tran 10n 1.5m
 let last = length(time) - 1
@@ -92,20 +89,20 @@ if code_only eq 1
 else
   meas tran t_rise when v(clk_out)=$&half rise=last
   meas tran t_fall when v(clk_out)=$&half fall=last
-  let t_end = t_done + 14 * (t_rise - t_fall)
+  let t_end = t_done + 10 * (t_rise - t_fall)
   delete all
   stop when time gt $&t_end
   resume
 
-  * frequency over four periods, after one period to settle
+  * frequency over two periods, after one period to settle
   meas tran t_first when v(clk_out)=$&half rise=2 td=$&t_done
-  meas tran t_fifth when v(clk_out)=$&half rise=6 td=$&t_done
-  meas tran vref12_v avg v(vref12) from=$&t_first to=$&t_fifth
-  meas tran vref06_v avg v(vref06) from=$&t_first to=$&t_fifth
-  meas tran done_low min v(done) from=$&t_first to=$&t_fifth
+  meas tran t_last when v(clk_out)=$&half rise=4 td=$&t_done
+  meas tran vref12_v avg v(vref12) from=$&t_first to=$&t_last
+  meas tran vref06_v avg v(vref06) from=$&t_first to=$&t_last
+  meas tran done_low min v(done) from=$&t_first to=$&t_last
   let code_volts = v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)
   meas tran code_first find code_volts at=$&t_first
-  meas tran code_last find code_volts at=$&t_fifth
+  meas tran code_last find code_volts at=$&t_last
   if abs(code_first - code_last) gt 0.1 * half
     echo "Error: the code moved after DONE"
   end
@@ -114,7 +111,7 @@ else
   end
   let code = code_last / (2 * half)
   let done = done_low gt half
-  let freq_khz = 4 / (t_fifth - t_first) / 1e3
+  let freq_khz = 2 / (t_last - t_first) / 1e3
   let freq_err_pct = 100 * (freq_khz / 100 - 1)
   print code freq_khz freq_err_pct vref12_v vref06_v done
 end

@@ -13,8 +13,10 @@ TEMPERATURES = (-40, 27, 105)
 SUPPLIES = (1.62, 1.8, 1.98)
 REFERENCE = (27, 1.8)
 CODES = range(64)
-# the seventh rising edge came at 72.6 us at the latest over the nine points of every corner
-OSC_STOP_US = 80
+# Two settled periods give the same frequency as four within 10 ppm. The fifth
+# rising edge came at 52.6 us at the latest over the nine points of every corner.
+OSC_PERIODS = 2
+OSC_STOP_US = 60
 WORKERS = 9
 SECONDS = 2700
 
@@ -161,7 +163,7 @@ def measure_drift(environ, root):
         temperature, supply = point
         folder = runs / f"osc_{tag(temperature)}_{tag(supply)}"
         log = simulate(osc_deck, header, netlist, root, folder, temperature, supply, common | {"code": code},
-                       {"stop_us": OSC_STOP_US})
+                       {"stop_us": OSC_STOP_US, "periods": OSC_PERIODS})
         return figure(log, "freq_khz")
 
     points = [(temperature, supply) for temperature in TEMPERATURES for supply in SUPPLIES]

@@ -44,6 +44,8 @@ STARTUP_US = 9.0
 UNFITTED_STEP = 8
 UNFITTED_TEMPERATURES = (-40, 105)
 EDGE_MARGIN_US = 0.5
+# two settled periods give the same frequency as four within 10 ppm
+OSC_PERIODS = 2
 
 DRAWS = 1000
 DRAW_SEED = 20261224
@@ -218,14 +220,15 @@ def _commit(root):
     return head.stdout.strip() + (" with changes" if state.stdout.strip() else "")
 
 
-def osc_window(deck):
-    """The osc deck's own run time in us, and the last rising edge of CLK_OUT that it measures."""
+def osc_window(deck, periods):
+    """The osc deck's own run time in us, and the last rising edge of CLK_OUT that a run of some periods measures."""
     text = Path(deck).read_text(errors="replace")
     stop = re.findall(r"(?m)^\.csparam stop_us=(\d+(?:\.\d*)?)\s*$", text)
-    edges = [int(edge) for edge in re.findall(r"(?im)^meas tran \w+ when v\(clk_out\)=\S+ rise=(\d+)\s*$", text)]
-    if len(stop) != 1 or not edges:
-        raise DeckError(f"{deck} has no single '.csparam stop_us=' line or no rising edge of clk_out measured")
-    return float(stop[0]), max(edges)
+    first = re.findall(r"(?m)^let last = (\d+) \+ periods\s*$", text)
+    if len(stop) != 1 or len(first) != 1 or not re.search(r"(?m)^\.csparam periods=\d+\s*$", text):
+        raise DeckError(f"{deck} has no single '.csparam stop_us=' or '.csparam periods=' line, "
+                        "or no single 'let last = N + periods' line")
+    return float(stop[0]), int(first[0]) + periods
 
 
 def current_table(log):
@@ -301,7 +304,8 @@ class Bench:
         return figure(log, "first_ns"), figure(log, "cycle_ns")
 
     def osc(self, name, point, code, stop_us):
-        log = self._run(self.osc_deck, f"osc_{name}", point, {"code": code}, {"stop_us": f"{stop_us:.1f}"})
+        log = self._run(self.osc_deck, f"osc_{name}", point, {"code": code},
+                        {"stop_us": f"{stop_us:.1f}", "periods": OSC_PERIODS})
         return figure(log, "freq_khz")
 
 
@@ -353,7 +357,7 @@ def unfitted_points(code, lowest):
 
 def measure(bench):
     """Every run of one corner, the model's trimmed code and its frequency against the transistors'."""
-    window_us, edge = osc_window(bench.osc_deck)
+    window_us, edge = osc_window(bench.osc_deck, OSC_PERIODS)
     points = [(t, v) for t in TEMPERATURES for v in SUPPLIES]
     early = [REFERENCE, *((t, REFERENCE[1]) for t in UNFITTED_TEMPERATURES)]
     sparse = {"zero_step": SPARSE_STEP, "end_step": 0}

@@ -310,10 +310,11 @@ def test_unfitted_points():
 
 OSC = """Coqlo osc bench: whole macro at a forced code
 .csparam stop_us=110
+.csparam periods=4
 .control
+let last = 3 + periods
 meas tran rise3 when v(clk_out)=$&half rise=3
-meas tran rise7 when v(clk_out)=$&half rise=7
-meas tran fall6 when v(clk_out)=$&half fall=6
+meas tran rise_end when v(clk_out)=$&half rise=$&last
 .endc
 """
 
@@ -321,13 +322,12 @@ meas tran fall6 when v(clk_out)=$&half fall=6
 def test_osc_window(tmp_path):
     deck = tmp_path / "osc.sp"
     deck.write_text(OSC)
-    assert model.osc_window(deck) == (110.0, 7)
-    deck.write_text(OSC.replace(".csparam stop_us=110\n", ""))
-    with pytest.raises(model.DeckError):
-        model.osc_window(deck)
-    deck.write_text(OSC.replace("rise=", "fall="))
-    with pytest.raises(model.DeckError):
-        model.osc_window(deck)
+    assert model.osc_window(deck, 4) == (110.0, 7)
+    assert model.osc_window(deck, 2) == (110.0, 5)
+    for missing in (".csparam stop_us=110\n", ".csparam periods=4\n", "let last = 3 + periods\n"):
+        deck.write_text(OSC.replace(missing, ""))
+        with pytest.raises(model.DeckError):
+            model.osc_window(deck, 2)
 
 
 def test_current_table():
