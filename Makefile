@@ -32,19 +32,27 @@ cells/%.spice: xschem/%.sch
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/cells $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# designer's runs, judged by no row
 sim: netlist
-	signoff sim signoff/coqlo.toml osc idd --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
+	@mkdir -p build/sim
+	signoff sim sim/coqlo_sim.toml sim --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) > build/sim/sim.log || { cat build/sim/sim.log; exit 1; }
+	@cat build/sim/sim.log
+	@sh sim/printed.sh build/sim/sim.log sim freq_khz duty_pct idd_ua
 
 clean:
 	rm -rf build cells spec
 
 mc: netlist
-	signoff sim signoff/coqlo.toml comp igen --samples $(SEEDS)
+	@mkdir -p build/sim
+	signoff sim sim/coqlo_sim.toml mc_comp mc_igen --samples $(SEEDS) --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) > build/sim/mc.log || { cat build/sim/mc.log; exit 1; }
+	@cat build/sim/mc.log
+	@sh sim/printed.sh build/sim/mc.log mc_comp offset_mv
+	@sh sim/printed.sh build/sim/mc.log mc_igen i_ua
 
 # the CI: builds from source, runs the unit tests and the whole sign-off
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-test: netlist logic layout
+test: netlist logic gates layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \

@@ -21,7 +21,8 @@ let half = v(vdd)[0] / 2
 meas tran rise3 when v(clk_out)=$&half rise=3
 meas tran rise4 when v(clk_out)=$&half rise=4
 meas tran supply avg i(vsupply) from=$&rise3 to=$&rise4
-let idd_ua = -1e6 * supply
-print idd_ua
+* the macro alone; the bench's post script adds the trim logic's leakage
+let idd_macro_ua = -1e6 * supply
+print idd_macro_ua
 .endc
 .end

@@ -98,9 +98,9 @@ The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, O
 | Command | What it does |
 |---|---|
 | `make netlist` | netlists the leaf schematics in xschem/ to cells/, after writing the string's schematic with xschem/gen_rdac.py |
-| `make sim CORNER=ss VDD=1.62 TEMP=-40` | runs the whole macro on transistors at code 32 and prints frequency, duty cycle and supply current |
-| `make trim CORNER=ff VREF_ERR=+2.5` | runs the trim search in d_cosim against the transistor oscillator and prints the code, both reference pins and the trimmed frequency |
-| `make mc SEEDS=30` | runs fixed-seed mismatch on the comparator and the current generator, and prints the charging current's sigma (i_ua) |
+| `make sim CORNER=ss VDD=1.62 TEMP=-40` | runs the whole macro on transistors at code 32 and prints frequency (freq_khz), duty cycle (duty_pct) and supply current (idd_ua) |
+| `make trim CORNER=ff VREF_ERR=+2.5` | runs the trim search in d_cosim against the transistor oscillator and prints the code, DONE, both reference pins and the trimmed frequency |
+| `make mc SEEDS=30` | runs fixed-seed mismatch on the comparator and the current generator, and prints the spread and sigma of each figure, such as the comparator's offset (offset_mv) and the charging current (i_ua) |
 | `make layout pex` | draws the core with one Magic script per drawn block in layout/ into build/layout, runs DRC (Magic and the kit's KLayout deck), netgen LVS and extraction with each drawn leaf's own row, then reruns the dac, drift and trim benches on the extracted core |
 | `make crossings` | runs the osc, startup, dac, loop, comp and igen benches at the crossings of the specification's ranges, and the osc and trim benches at the four extremes of MOS against R and C (crossings/coqlo_crossings.toml), outside CI; doc/crossings.md keeps the results |
 | `python -m coqlo.model sweep --codes 0:63 --temp -40:105` | prints the model's frequency per code at each corner, the drift at the trimmed code over temperature and supply, and the trim yield over 1000 mismatch draws, from the parameters in coqlo/params |
@@ -111,7 +111,7 @@ The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, O
 | `python3 doc/plot_figures.py --run NAME` | redraws the datasheet's plots from a sign-off run folder and the model's parameters (needs matplotlib) |
 | `make test` | builds the netlists, the logic and the layout, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`make sim`, `make trim` and `make mc` print each row with its limit and keep the exit status of `signoff sim`, which is non-zero when a printed row is missed at the corner that ran, even a row that the limits judge at tt only (main_typical at ss). Read the printed rows. `make test` passes when the verdict is SIGNOFF PASS or SIGNOFF OPEN, the latter meaning that everything that failed is listed in signoff/pending. A whole run took about 38 minutes on 8 cores.
+`make sim`, `make trim` and `make mc` run the sign-off decks through sim/coqlo_sim.toml, which includes signoff/coqlo.toml and gives the decks bench names of their own (sim, trim_search, mc_comp and mc_igen). No row of the specification names these benches, so the commands judge nothing and print every figure at the corner, supply and temperature asked for (CORNER, VDD and TEMP, by default tt, 1.8 V and 27 C). VDD and TEMP do not follow the corner, so `make sim CORNER=ss` alone runs ss devices at 1.8 V and 27 C. The supply current is the osc deck's own, averaged over the same four periods as the frequency, so the idd deck is not run. Each command keeps its output in build/sim and exits non-zero when ngspice fails, when a measure that other figures rest on finds nothing, or when a figure that the command reports is missing or printed as none. The last check is needed because `signoff sim` exits 0 when a measure that nothing else uses finds nothing. `make test` passes when the verdict is SIGNOFF PASS or SIGNOFF OPEN, the latter meaning that everything that failed is listed in signoff/pending. A whole run took about 38 minutes on 8 cores.
 
 ## Layout of the tree
 
@@ -121,7 +121,8 @@ The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, O
 | xschem/gen_rdac.py | writes xschem/coqlo_rdac.sch, the string and its tap tree, the one schematic typed out by a script |
 | spice | hand-written levels above the leaves: coqlo_igen, coqlo_core and the macro coqlo_osc |
 | layout | one Magic script for each drawn block (coqlo_ota, coqlo_rdac, coqlo_mirror, coqlo_comp), each built from the kit's device generators, and paint.tcl, the placing and painting primitives they share |
-| rtl | the trim logic and its d_cosim wrapper |
+| rtl | the trim logic |
+| tb | the trim logic's testbenches, and its d_cosim wrapper with the tester's 16 MHz clock |
 | benches | one ngspice deck per row of the specification, and the bench fixtures |
 | coqlo | the drift and model command benches, the period model and its measurements |
 | coqlo/params | the model's parameters at tt, ss and ff, written by the model bench and copied by `make model-params`; each file names its commit and netlist |
