@@ -275,3 +275,43 @@ The share bench (benches/share.sp, in the crossings' configuration) prints the t
      - +0.6% to +0.8%
 
 So the slope factor and Ron were never the problem. The kit ties the poly resistor's width to the MOS corner's poly CD, about 0.011 um each way, which is 1.6% of a 0.69 um segment. At 2.85 um the same shift is 0.39% (53.46 against 53.87 kOhm for the lone resistor, share bench), and the current moves by -0.67% from ss to ff, which the faster timing of ff devices nearly cancels. The osc bench on the extracted core then gives -0.11% at code 63 with high R and C, and -0.24% and -0.13% at codes 0 and 63 with low R and C.
+
+Pins, headroom and run time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same review read the netlists and the benches and ran short decks at single corners. These findings are listed here with the state each one is in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P6. Kick on the reference pins
+     - At every discharge VREF06 falls from 0.600 to 0.559 V and rings for about 0.5 us, 54.9 mV peak to peak with the bench's 25 kOhm source (osc deck at tt). The ramp's fall couples through the comparator pair's gates and shared tail onto the pin, which a sensor chip shares with its ADC.
+     - major
+     - Not built yet. The plan is a poly resistor between each pin and an internal node that carries the decoupling MIM, the pair's gates and the switches.
+     - listed in signoff/pending (vref-kick)
+   * - P7. Comparator tail headroom
+     - At ss, -40 C and 1.62 V, mid-code, the tail cascode (XMT3 and XMT4) has 24 mV of VDS at the ramp's peak with the reference at +2.5%, where the plan asks for every device in saturation with 50 mV to spare at 1.57 V. The headroom deck gives -22.1 and -54.1 mV of margin (VDS less VDSAT) at 1.57 V with the reference at -2.5% and +2.5%. The pair holds the tail at VREF06 plus its own VSG, so VDD less the tail is about 198 mV at 1.57 V, and two saturated devices need about 250 mV. No bias or size of the cascode helps, because its margin and the current source's always add up to about 51 mV.
+     - major
+     - The tail cascode is gone and the current source's drains meet the tail. The smallest margin of the comparator, the mirror and the OTA at ss, -40 C and 1.57 V is now +111.1 mV at -2.5% (XMP1 at the decision) and +107.9 mV at +2.5% (XMT1 and XMT2), and +77 to +80 mV at tt and 1.57 V. The systematic offset of the extracted cell stays within 0.47 mV, the offset sigma at tt is 1.23 mV over 30 seeds, and the frequency at ss and code 32 is unchanged (78.488 kHz). The cost is a tail current that follows VDD a little more, +3.3% from 1.57 to 1.98 V at ss against +1.3%, with no effect on the frequency.
+     - headroom deck in the crossings' configuration (`signoff sim crossings/coqlo_crossings.toml headroom --schematic --corner ss --at vdd=1.57`), rows comp_offset and comp_offset_sys
+   * - P8. Comparator load pair drawn apart
+     - XMN1 and XMN2 are two single devices 12 um apart, with no interdigitation and no dummies.
+     - minor
+     - The pair is now one row of four W=3, L=10 fingers, dummy, ABBA, dummy, with MN1's drains at both ends and both drain nets routed down in matched columns. The schematic shows each device as two fingers (W=6, nf=2), as drawn. The systematic offset of the extracted cell moved from -0.220 to -0.141 mV at ss and from +0.074 to +0.369 mV at ff, where the narrower fingers shift the kit's model, well inside 2 mV.
+     - row comp_offset_sys and the comparator's DRC and LVS
+   * - P9. Current with EN low
+     - The macro drew 3.82 uA with EN low at ff, 105 C and 1.98 V (13 nA at tt), and nothing broke it down. The disabled deck splits it by leaf and device. 2.48 uA came from the string's select buffers, whose PMOS at 0.15 um are off with all of VDD across them (the kit's pfet_01v8 leaks about 107 nA/um there at 0.15 um and 0.01 nA/um at 0.25 um), 0.9 uA from the shaper's low-Vt threshold PMOS, and 0.42 uA from short PMOS in the shaper and the divider.
+     - minor
+     - The select buffers' PMOS and the string's EN inverter are 0.25 um long and 1.5 times wider, the shaper's threshold PMOS takes its source through a switch that EN opens, and four short PMOS of the shaper and the divider are 0.25 um long. The macro now draws 82.8 nA at ff (0.64 nA at tt), mostly the comparator's tail through its NMOS load (36.8 nA), the divider (18.6 nA) and the shaper (15.0 nA). The buffers' leakage was also part of the running current at ff. The frequency at tt moved by -0.05%, from the switch's small shift of the hold threshold, and the steps did not move.
+     - row disabled_current (at most 100 nA at every corner, the IP's own limit)
+   * - P10. make sim at any corner
+     - `make sim CORNER=ss` exited 1, because signoff sim judged main_typical, a row held at tt only, at the corner it ran.
+     - minor
+     - A designer's configuration, sim/coqlo_sim.toml, includes the sign-off configuration and adds benches on the same decks that no row refers to (sim, trim_search, mc_comp and mc_igen). make sim, make trim and make mc run it and fail only when ngspice or a measure failed. `make sim CORNER=ss VDD=1.62 TEMP=-40` exits 0 and prints 78.55 kHz at code 32, 49.999% and 9.53 uA.
+     - make sim, make trim, make mc

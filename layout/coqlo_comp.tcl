@@ -165,38 +165,33 @@ proc draw_coqlo_comp {} {
         comp_via via1 $x 0
     }
 
-    # Tail row above the pair: MT1 MT3 MT4 MT2, gates below. The sources of
-    # MT1 and MT2 run straight up to the VDD strap.
-    foreach {name l x} {comp_mt1 5 -25.545 comp_mt3 1 -4.515 comp_mt4 1 4.515 comp_mt2 5 25.545} {
-        set strips [comp_fet pfet_01v8_lvt $name $x $yt 10 $l 6 0 1]
-        set gate_y [comp_gate pfet $x $yt 10 $l 6 bottom]
+    # Tail row above the pair: MT1 and MT2 mirrored about the centre, gates
+    # below. Sources run straight up to the VDD strap, drains join on one bus.
+    foreach {name x} {comp_mt1 -25.545 comp_mt2 25.545} {
+        set strips [comp_fet pfet_01v8_lvt $name $x $yt 10 5 6 0 1]
+        set gate_y [comp_gate pfet $x $yt 10 5 6 bottom]
         set k 0
         foreach s $strips {
-            set even [expr {$k % 2 == 0}]
-            if {$l == 5 && $even} {
+            if {$k % 2 == 0} {
                 comp_paint metal1 [expr {$s - 0.115}] [expr {$yt + 4.9}] [expr {$s + 0.115}] [expr {$vdd_y + 0.2}]
-            } elseif {$l == 5 || $even} {
-                comp_via via1 $s [expr {$yt + 2.0}]
             } else {
-                comp_via via1 $s [expr {$yt - 2.0}]
+                comp_via via1 $s [expr {$yt + 2.0}]
             }
             incr k
         }
-        set bus [expr {$l == 5 ? $vbp_y : $vbpc_y}]
-        comp_v metal1 $x $bus $gate_y 0.145
-        comp_via via1 $x $bus
+        comp_v metal1 $x $vbp_y $gate_y 0.145
+        comp_via via1 $x $vbp_y
     }
     comp_h metal2 [expr {$yt + 2.0}] -36.125 36.125 0.25
-    comp_h metal2 [expr {$yt - 2.0}] -7.095 7.095 0.25
 
     # tail down to the pair
-    comp_via via2 0 [expr {$yt - 2.0}]
-    comp_v metal3 0 0 [expr {$yt - 2.0}]
+    comp_via via2 0 [expr {$yt + 2.0}]
+    comp_v metal3 0 0 [expr {$yt + 2.0}]
     comp_via via2 0 0
 
     # bias buses, pins on the edges
     comp_h metal2 $vbp_y $left 37.07
-    comp_h metal2 $vbpc_y -4.715 $right
+    comp_h metal2 $vbpc_y 29.4 $right
 
     # taps of the side wells next to the pair
     foreach x {-27.55 27.55} {
@@ -221,32 +216,57 @@ proc draw_coqlo_comp {} {
         comp_via via1 $x $bus
     }
 
-    # first-stage load, drains at the centre, MN1 diode-connected
-    lassign [comp_fet nfet_01v8 comp_mn1 -6.0 $yn 6 10 1 1 0] mn1_source mn1_drain
-    lassign [comp_fet nfet_01v8 comp_mn2 6.0 $yn 6 10 1 1 0] mn2_drain mn2_source
-    set bar_y [expr {$yn + 3.275}]
-    comp_paint metal1 -10.98 [expr {$bar_y - 0.115}] 10.98 [expr {$bar_y + 0.115}]
-    comp_paint metal1 [expr {$mn1_drain - 0.115}] [expr {$yn + 2.95}] [expr {$mn1_drain + 0.115}] [expr {$bar_y + 0.1}]
+    # First-stage load, one row of W=3 L=10 fingers: dummy, ABBA, dummy. MN1
+    # (A) has the drains at both ends of the shared diffusion and MN2 (B) the
+    # middle one. Both A drains run up into the gate bar, which makes MN1 the
+    # diode. The dummies have their own diffusion because the row ends in d2.
+    # The row is 63 um long, so it is placed 3.8 um right of the pair's centre
+    # to clear MHR, with MN3 and MOFF beyond it at the right edge.
+    set load_x 3.8
+    lassign [comp_fet nfet_01v8 comp_load $load_x $yn 3 10 4 1 0] d2_left vss_left x_mid vss_right d2_right
+    set bar_y [expr {$yn + 1.775}]
+    comp_h metal1 $bar_y [expr {$d2_left - 0.115}] [expr {$d2_right + 0.115}] 0.115
+    foreach x [list $d2_left $d2_right] {
+        comp_paint metal1 [expr {$x - 0.115}] [expr {$yn + 1.45}] [expr {$x + 0.115}] $bar_y
+    }
+    set load_vss [list $vss_left $vss_right]
 
-    # d2 and x from the pair's drain buses down to the load
-    foreach {x y} [list $mn1_drain -2.5 $mn2_drain 2.5] {
-        comp_via via2 $x $y
-        comp_v metal3 $x $yn $y
-        comp_stack $x $yn
+    # dummies, gate tied to the outer strip
+    foreach {name side} {comp_load_dl -1 comp_load_dr 1} {
+        set x [expr {$load_x + $side * 26.42}]
+        lappend load_vss {*}[comp_fet nfet_01v8 $name $x $yn 3 10 1 1 0]
+        comp_paint metal1 [expr {$x + $side * 4.85}] [expr {$yn + 1.45}] [expr {$x + $side * 5.26}] [expr {$bar_y + 0.115}]
     }
 
+    # sources and dummy strips to VSS
+    foreach x $load_vss {
+        comp_paint metal1 [expr {$x - 0.115}] [expr {$vss_y + 0.3}] [expr {$x + 0.115}] $yn
+    }
+
+    # d2 down to the bar either side of x, x down to the middle strip
+    foreach x [list [expr {$x_mid - 1.0}] [expr {$x_mid + 1.0}]] {
+        comp_via via2 $x -2.5
+        comp_v metal3 $x $bar_y -2.5
+        comp_stack $x $bar_y
+    }
+    comp_via via2 $x_mid 2.5
+    comp_v metal3 $x_mid $yn 2.5
+    comp_stack $x_mid $yn
+
     # second stage: MN3 and MOFF pull OUT down, OUT leaves on the right
-    lassign [comp_fet nfet_01v8 comp_mn3 20.5 -14.0 1 4 1 1 0] mn3_source mn3_drain
-    lassign [comp_fet nfet_01v8 comp_moff 25.0 -14.5 0.42 0.15 1 1 0] moff_drain moff_source
-    comp_via via2 $mn2_drain $x_y
-    comp_h metal2 $x_y $mn2_drain 20.7
-    comp_v metal1 20.5 -13.34 $x_y 0.145
-    comp_via via1 20.5 $x_y
-    comp_v metal1 25.0 -14.13 $hold_y 0.145
-    comp_via via1 25.0 $hold_y
+    set mn3_x 38.3
+    set moff_x 42.0
+    lassign [comp_fet nfet_01v8 comp_mn3 $mn3_x -14.0 1 4 1 1 0] mn3_source mn3_drain
+    lassign [comp_fet nfet_01v8 comp_moff $moff_x -14.5 0.42 0.15 1 1 0] moff_drain moff_source
+    comp_via via2 $x_mid $x_y
+    comp_h metal2 $x_y $x_mid [expr {$mn3_x + 0.2}]
+    comp_v metal1 $mn3_x -13.34 $x_y 0.145
+    comp_via via1 $mn3_x $x_y
+    comp_v metal1 $moff_x -14.13 $hold_y 0.145
+    comp_via via1 $moff_x $hold_y
     comp_via via1 $mn3_drain -14.5
     comp_via via1 $moff_drain -14.5
-    comp_h metal2 -14.5 [expr {$mn3_drain - 0.2}] $right
+    comp_h metal2 -14.5 [expr {$ml2_out - 0.2}] $right
     comp_stack $ml2_out -4.0
     comp_v metal3 $ml2_out -14.5 -4.0
     comp_via via2 $ml2_out -14.5
@@ -300,10 +320,10 @@ proc draw_coqlo_comp {} {
 
     # hold across to MOFF
     comp_via via2 [expr {$xh + 0.22}] $hold_y
-    comp_h metal2 $hold_y [expr {$xh + 0.22}] 25.0
+    comp_h metal2 $hold_y [expr {$xh + 0.22}] $moff_x
 
-    # sources of the load and the second stage to VSS
-    foreach x [list $mn1_source $mn2_source $mn3_source $moff_source] {
+    # second-stage sources to VSS
+    foreach x [list $mn3_source $moff_source] {
         comp_paint metal1 [expr {$x - 0.115}] [expr {$vss_y + 0.3}] [expr {$x + 0.115}] $ym
     }
 

@@ -53,13 +53,17 @@ proc rdac_switch {name x y} {
 
 # One inverter column: n-channel at yn, p-channel at yp, gates joined in metal1.
 # dir 1 puts the output on the right strip and the input via on the left, -1 the
-# reverse. Sources go down to vss and, unless vdd is empty, up to vdd.
-proc rdac_inverter {name x dir nw pw l yn yp vss vdd} {
-    set strip [expr {$l / 2.0 + 0.145}]
-    rdac_fet nfet_01v8 ${name}n $x $yn $nw $l
-    rdac_fet pfet_01v8 ${name}p $x $yp $pw $l
-    set out [expr {$x + $dir * $strip}]
-    set source [expr {$x - $dir * $strip}]
+# reverse. Sources go down to vss and, unless vdd is empty, up to vdd. A longer
+# p side moves its strips out, so the output wire spans both devices' strips.
+proc rdac_inverter {name x dir nw pw nl pl yn yp vss vdd} {
+    set nstrip [expr {$nl / 2.0 + 0.145}]
+    set pstrip [expr {$pl / 2.0 + 0.145}]
+    rdac_fet nfet_01v8 ${name}n $x $yn $nw $nl
+    rdac_fet pfet_01v8 ${name}p $x $yp $pw $pl
+    set nout [expr {$x + $dir * $nstrip}]
+    set out [expr {$x + $dir * $pstrip}]
+    set nsource [expr {$x - $dir * $nstrip}]
+    set source [expr {$x - $dir * $pstrip}]
     set input [expr {$x - $dir * 0.5}]
     set yg [expr {$yn + 1.35}]
 
@@ -71,12 +75,12 @@ proc rdac_inverter {name x dir nw pw l yn yp vss vdd} {
     # output
     set ylow [expr {$yn + $nw / 2.0}]
     set yhigh [expr {$yp + $pw / 2.0}]
-    via_pads via1 $out $ylow
+    via_pads via1 $nout $ylow
     via_pads via1 $out $yhigh
-    rect metal2 [expr {$out - 0.16}] [expr {$ylow - 0.16}] [expr {$out + 0.16}] [expr {$yhigh + 0.16}]
+    rect metal2 [expr {min($nout, $out) - 0.16}] [expr {$ylow - 0.16}] [expr {max($nout, $out) + 0.16}] [expr {$yhigh + 0.16}]
 
     # sources
-    rect metal1 [expr {$source - 0.115}] $vss [expr {$source + 0.115}] [expr {$yn + 0.1}]
+    rect metal1 [expr {$nsource - 0.115}] $vss [expr {$nsource + 0.115}] [expr {$yn + 0.1}]
     if {$vdd ne ""} {
         rect metal1 [expr {$source - 0.115}] [expr {$yp + $pw - 0.1}] [expr {$source + 0.115}] $vdd
     }
@@ -230,15 +234,15 @@ proc draw_coqlo_rdac {} {
         via_pads via1 $xm [expr {$yn + 5.55}]
 
         # fine buffer
-        lassign [rdac_inverter Bf${i}1 [expr {$x0 + 7.0}] -1 0.42 0.84 0.15 $yn $yp $vss1 $vdd0] fine yg out1
-        lassign [rdac_inverter Bf${i}2 [expr {$x0 + 5.0}] -1 0.84 1.68 0.15 $yn $yp $vss1 $vdd0] input yg out2
+        lassign [rdac_inverter Bf${i}1 [expr {$x0 + 7.0}] -1 0.42 1.26 0.15 0.25 $yn $yp $vss1 $vdd0] fine yg out1
+        lassign [rdac_inverter Bf${i}2 [expr {$x0 + 5.0}] -1 0.84 2.52 0.15 0.25 $yn $yp $vss1 $vdd0] input yg out2
         rect metal2 [expr {$input - 0.16}] [expr {$yg - 0.16}] [expr {$out1 + 0.16}] [expr {$yg + 0.16}]
         rect metal2 [expr {$xm - 0.16}] [expr {$yn + 5.39}] [expr {$out2 + 0.16}] [expr {$yn + 5.71}]
         rect metal2 [expr {$out2 - 0.16}] [expr {$yp + 1.0}] [expr {$out2 + 0.16}] [expr {$yn + 5.71}]
 
         # coarse buffer, its output meets the coarse gate from below
-        lassign [rdac_inverter Bc${i}1 [expr {$x0 + 8.78}] 1 0.42 0.84 0.15 $yn $yp $vss1 $vdd0] coarse yg out1
-        lassign [rdac_inverter Bc${i}2 [expr {$x0 + 10.78}] 1 0.84 1.68 0.15 $yn $yp $vss1 $vdd0] input
+        lassign [rdac_inverter Bc${i}1 [expr {$x0 + 8.78}] 1 0.42 1.26 0.15 0.25 $yn $yp $vss1 $vdd0] coarse yg out1
+        lassign [rdac_inverter Bc${i}2 [expr {$x0 + 10.78}] 1 0.84 2.52 0.15 0.25 $yn $yp $vss1 $vdd0] input
         rect metal2 [expr {$out1 - 0.16}] [expr {$yg - 0.16}] [expr {$input + 0.16}] [expr {$yg + 0.16}]
 
         # n-well and its tap under VDD
@@ -282,10 +286,10 @@ proc draw_coqlo_rdac {} {
     set xen [expr {$xfol + 4.0}]
     set xgate [expr {$xfol + 7.0}]
     set xron [expr {$xfol + 11.0}]
-    lassign [rdac_inverter Men $xen 1 0.42 0.84 0.15 $yn $yp $vss1 $vdd0] input yg enable
+    lassign [rdac_inverter Men $xen 1 0.42 1.26 0.15 0.25 $yn $yp $vss1 $vdd0] input yg enable
     rect metal2 [expr {$input - 0.16}] $yg [expr {$input + 0.16}] $ceiling
     pin EN metal2 [expr {$input - 0.16}] [expr {$ceiling - 0.6}] [expr {$input + 0.16}] $ceiling 2
-    lassign [rdac_inverter Mron_sw $xgate 1 0.42 1.0 0.5 $yn $yp $vss1 ""] input yg rongate vref
+    lassign [rdac_inverter Mron_sw $xgate 1 0.42 1.0 0.5 0.5 $yn $yp $vss1 ""] input yg rongate vref
     rect metal2 [expr {$enable - 0.16}] [expr {$yg - 0.16}] [expr {$input + 0.16}] [expr {$yg + 0.16}]
     via_pads via1 $vref [expr {$yp + 0.5}]
     rect metal2 [expr {$vref - 0.16}] [expr {$yp + 0.5}] [expr {$vref + 0.16}] $ceiling

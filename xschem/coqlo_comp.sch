@@ -35,8 +35,10 @@ N 420 0 420 70 {lab=VDD}
 N 200 100 380 100 {lab=VBP}
 N 420 100 460 100 {lab=VDD}
 C {lab_pin.sym} 460 100 0 1 {name=l1 lab=VDD}
-N 420 130 420 180 {lab=tail_m}
-N 420 180 420 230 {lab=tail_m}
+T {no tail cascode, because inputs near 0.6 V leave
+the tail about 200 mV at 1.57 V, ss, -40 C} 440 220 0 0 0.2 0.2 {}
+N 420 130 420 340 {lab=tail}
+N 420 340 420 430 {lab=tail}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 100 0 0 {name=MT2 model=pfet_01v8_lvt spiceprefix=X W=60 L=5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {matches MT1} 1010 92 0 0 0.2 0.2 {}
@@ -45,26 +47,7 @@ N 820 100 860 100 {lab=VBP}
 C {lab_pin.sym} 820 100 0 0 {name=l2 lab=VBP}
 N 900 100 940 100 {lab=VDD}
 C {lab_pin.sym} 940 100 0 1 {name=l3 lab=VDD}
-N 900 130 900 180 {lab=tail_m}
-N 900 180 900 230 {lab=tail_m}
-N 420 180 900 180 {lab=tail_m}
-C {lab_wire.sym} 660 180 0 0 {name=l4 lab=tail_m}
-
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 260 0 0 {name=MT3 model=pfet_01v8_lvt spiceprefix=X W=60 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {cascode} 530 252 0 0 0.2 0.2 {}
-N 200 260 380 260 {lab=VBPC}
-N 420 260 460 260 {lab=VDD}
-C {lab_pin.sym} 460 260 0 1 {name=l5 lab=VDD}
-N 420 290 420 340 {lab=tail}
-N 420 340 420 430 {lab=tail}
-
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 260 0 0 {name=MT4 model=pfet_01v8_lvt spiceprefix=X W=60 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {cascode} 1010 252 0 0 0.2 0.2 {}
-N 820 260 860 260 {lab=VBPC}
-C {lab_pin.sym} 820 260 0 0 {name=l6 lab=VBPC}
-N 900 260 940 260 {lab=VDD}
-C {lab_pin.sym} 940 260 0 1 {name=l7 lab=VDD}
-N 900 290 900 340 {lab=tail}
+N 900 130 900 340 {lab=tail}
 N 900 340 900 430 {lab=tail}
 N 420 340 900 340 {lab=tail}
 C {lab_wire.sym} 660 340 0 0 {name=l8 lab=tail}
@@ -87,9 +70,10 @@ C {lab_pin.sym} 460 460 0 1 {name=l11 lab=tail}
 N 420 490 420 560 {lab=d2}
 N 420 560 420 650 {lab=d2}
 
-C {sky130_fd_pr/nfet_01v8.sym} 440 680 0 1 {name=MN1 model=nfet_01v8 spiceprefix=X W=6 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 440 680 0 1 {name=MN1 model=nfet_01v8 spiceprefix=X W=6 L=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {long L keeps its offset share small,
-wide for the 3 uA per side} 540 700 0 0 0.2 0.2 {}
+wide for the 3 uA per side,
+two fingers of 3 um, as drawn} 540 700 0 0 0.2 0.2 {}
 N 420 560 520 560 {lab=d2}
 N 520 560 520 680 {lab=d2}
 N 460 680 520 680 {lab=d2}
@@ -98,7 +82,7 @@ N 380 680 420 680 {lab=VSS}
 C {lab_pin.sym} 380 680 0 0 {name=l13 lab=VSS}
 N 420 710 420 800 {lab=VSS}
 
-C {sky130_fd_pr/nfet_01v8.sym} 880 680 0 0 {name=MN2 model=nfet_01v8 spiceprefix=X W=6 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 880 680 0 0 {name=MN2 model=nfet_01v8 spiceprefix=X W=6 L=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {matches MN1} 1010 672 0 0 0.2 0.2 {}
 N 520 680 860 680 {lab=d2}
 N 900 680 940 680 {lab=VSS}

@@ -6,6 +6,8 @@ S {}
 E {}
 T {coqlo_div2: divide-by-two toggle flip-flop with reset} 160 -360 0 0 0.5 0.5 {}
 T {clock and reset} 330 -230 0 0 0.3 0.3 {}
+T {MP1 and MP15 are 0.25 um long because CLK is high and Q is low while EN is low.
+At 0.15 um they leaked 75 and 194 nA at ff, 105 C, 1.98 V.} 330 -200 0 0 0.2 0.2 {}
 T {master, open while CLK is low} 330 200 0 0 0.3 0.3 {}
 T {slave, open while CLK is high} 1210 200 0 0 0.3 0.3 {}
 T {output} 2280 200 0 0 0.3 0.3 {}
@@ -20,8 +22,9 @@ C {opin.sym} 2900 500 0 0 {name=p5 lab=Q}
 N 160 -140 1700 -140 {lab=VDD}
 N 160 140 1700 140 {lab=VSS}
 
-C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=MP1 model=pfet_01v8 spiceprefix=X W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {local clock inverter} 530 -68 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=MP1 model=pfet_01v8 spiceprefix=X W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {local clock inverter,
+0.25 um long} 530 -76 0 0 0.2 0.2 {}
 N 420 -140 420 -90 {lab=VDD}
 N 420 -60 460 -60 {lab=VDD}
 C {lab_pin.sym} 460 -60 0 1 {name=l1 lab=VDD}
@@ -333,8 +336,9 @@ N 2340 590 2340 740 {lab=VSS}
 N 2340 500 2680 500 {lab=qb}
 C {lab_wire.sym} 2620 500 0 0 {name=l62 lab=qb}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2720 440 0 0 {name=MP15 model=pfet_01v8 spiceprefix=X W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {about 1 ns edges into 50 fF} 2850 432 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2720 440 0 0 {name=MP15 model=pfet_01v8 spiceprefix=X W=3 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {about 1 ns edges into 50 fF,
+0.25 um long} 2850 424 0 0 0.2 0.2 {}
 N 2740 260 2740 410 {lab=VDD}
 N 2740 440 2780 440 {lab=VDD}
 C {lab_pin.sym} 2780 440 0 1 {name=l63 lab=VDD}

@@ -10,6 +10,8 @@ T {pulse latch} 1100 -160 0 0 0.3 0.3 {}
 T {The latch is set while the comparator is high or EN is low, and reset by the hold.
 Set wins, so a comparator still high at the end of the hold keeps the pulse on until it falls.} 1100 -120 0 0 0.2 0.2 {}
 T {output} 2300 -160 0 0 0.3 0.3 {}
+T {MP12 is 0.25 um long because the pulse is held on while EN is low.
+At 0.15 um it leaked 75 nA at ff, 105 C, 1.98 V.} 2300 -120 0 0 0.2 0.2 {}
 T {hold} 330 650 0 0 0.3 0.3 {}
 T {CH is filled while the pulse is low and discharged through RH from the pulse's rising edge, so the
 timer starts when the comparator fires and its release stays out of the period. The pulse ends when
@@ -20,6 +22,8 @@ T {disable} 1100 650 0 0 0.3 0.3 {}
 T {While EN is low the pulse is held on and the hold node is parked at VDD, so the ramp
 stays empty and the first pulse after EN is timed like the rest.} 1100 690 0 0 0.2 0.2 {}
 T {pulse latch, reset side} 2480 650 0 0 0.3 0.3 {}
+T {MP9 and MP10 are 0.25 um long because back is low while EN is low.
+At 0.15 um each leaked 8 nA at ff, 105 C, 1.98 V.} 2480 690 0 0 0.2 0.2 {}
 C {iopin.sym} 160 0 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 160 620 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 200 400 0 0 {name=p3 lab=EN}
@@ -157,8 +161,9 @@ N 200 820 3200 820 {lab=VDD}
 C {lab_pin.sym} 200 1540 0 0 {name=l26 lab=VSS}
 N 200 1540 3200 1540 {lab=VSS}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2560 900 0 0 {name=MP9 model=pfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {NAND2 of relb and pulse} 2690 892 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2560 900 0 0 {name=MP9 model=pfet_01v8 spiceprefix=X W=0.64 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {NAND2 of relb and pulse,
+0.25 um long} 2690 884 0 0 0.2 0.2 {}
 N 2580 820 2580 870 {lab=VDD}
 N 2580 900 2620 900 {lab=VDD}
 C {lab_pin.sym} 2620 900 0 1 {name=l27 lab=VDD}
@@ -167,8 +172,9 @@ N 2520 900 2540 900 {lab=relb}
 N 2580 930 2580 960 {lab=back}
 N 2580 960 2580 990 {lab=back}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2960 900 0 0 {name=MP10 model=pfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {NAND2 of relb and pulse} 3090 892 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2960 900 0 0 {name=MP10 model=pfet_01v8 spiceprefix=X W=0.64 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {NAND2 of relb and pulse,
+0.25 um long} 3090 884 0 0 0.2 0.2 {}
 N 2980 820 2980 870 {lab=VDD}
 N 2900 900 2940 900 {lab=pulse}
 C {lab_pin.sym} 2900 900 0 0 {name=l28 lab=pulse}
@@ -264,7 +270,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 900 0 0 {name=MDP model=pfet_01v8_lvt sp
 T {with MDN, a threshold near a fixed
 share of VDD, so the hold alone moves
 under 2 ns over 1.62 to 1.98 V} 1890 868 0 0 0.2 0.2 {}
-N 1780 820 1780 870 {lab=VDD}
+N 1780 850 1780 870 {lab=rel_supply}
+C {lab_pin.sym} 1780 850 0 0 {name=l82 lab=rel_supply}
 N 1780 900 1820 900 {lab=VDD}
 C {lab_pin.sym} 1820 900 0 1 {name=l51 lab=VDD}
 N 1360 960 1720 960 {lab=hold}
@@ -314,8 +321,9 @@ N 1120 900 1160 900 {lab=VDD}
 C {lab_pin.sym} 1160 900 0 1 {name=l58 lab=VDD}
 N 1120 930 1120 960 {lab=hold}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2360 220 0 0 {name=MP12 model=pfet_01v8 spiceprefix=X W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {buffer} 2490 212 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2360 220 0 0 {name=MP12 model=pfet_01v8 spiceprefix=X W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {buffer,
+0.25 um long} 2490 204 0 0 0.2 0.2 {}
 N 2380 0 2380 190 {lab=VDD}
 N 2380 220 2420 220 {lab=VDD}
 C {lab_pin.sym} 2420 220 0 1 {name=l59 lab=VDD}
@@ -355,9 +363,49 @@ C {lab_pin.sym} 2700 340 0 1 {name=l63 lab=VSS}
 N 2660 370 2660 620 {lab=VSS}
 N 2660 280 2900 280 {lab=OUT}
 
+T {threshold supply} 3400 650 0 0 0.3 0.3 {}
+T {While EN is low the parked hold node turns MDP off with all of VDD across it, and
+the low-Vt device leaked 0.9 uA at ff, 105 C, 1.98 V. MP13 cuts its supply then.} 3400 690 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 3560 900 0 0 {name=MP13 model=pfet_01v8 spiceprefix=X W=12 L=0.25 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {wide, so the threshold moves by under 11 mV,
+and 0.25 um long to leak little while open} 3690 868 0 0 0.2 0.2 {}
+N 3580 820 3580 870 {lab=VDD}
+C {lab_pin.sym} 3580 820 0 0 {name=l83 lab=VDD}
+N 3500 900 3540 900 {lab=en_b}
+C {lab_pin.sym} 3500 900 0 0 {name=l84 lab=en_b}
+N 3580 900 3620 900 {lab=VDD}
+C {lab_pin.sym} 3620 900 0 1 {name=l85 lab=VDD}
+N 3580 930 3580 960 {lab=rel_supply}
+C {lab_pin.sym} 3580 960 0 1 {name=l86 lab=rel_supply}
+
+C {sky130_fd_pr/pfet_01v8.sym} 3560 1160 0 0 {name=MP14 model=pfet_01v8 spiceprefix=X W=0.84 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {EN inverter, 0.25 um long because
+it is off while EN is high} 3690 1152 0 0 0.2 0.2 {}
+N 3580 1100 3580 1130 {lab=VDD}
+C {lab_pin.sym} 3580 1100 0 0 {name=l87 lab=VDD}
+N 3480 1160 3540 1160 {lab=EN}
+N 3480 1160 3480 1220 {lab=EN}
+N 3480 1220 3480 1280 {lab=EN}
+C {lab_pin.sym} 3480 1220 0 0 {name=l88 lab=EN}
+N 3580 1160 3620 1160 {lab=VDD}
+C {lab_pin.sym} 3620 1160 0 1 {name=l89 lab=VDD}
+N 3580 1190 3580 1220 {lab=en_b}
+N 3580 1220 3580 1250 {lab=en_b}
+N 3580 1220 3660 1220 {lab=en_b}
+C {lab_pin.sym} 3660 1220 0 1 {name=l90 lab=en_b}
+
+C {sky130_fd_pr/nfet_01v8.sym} 3560 1280 0 0 {name=MN17 model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {EN inverter} 3690 1272 0 0 0.2 0.2 {}
+N 3480 1280 3540 1280 {lab=EN}
+N 3580 1280 3620 1280 {lab=VSS}
+C {lab_pin.sym} 3620 1280 0 1 {name=l91 lab=VSS}
+N 3580 1310 3580 1340 {lab=VSS}
+C {lab_pin.sym} 3580 1340 0 0 {name=l92 lab=VSS}
+
 T {estimated wire loads} 330 1600 0 0 0.3 0.3 {}
 C {lab_pin.sym} 340 1760 0 0 {name=l64 lab=VSS}
-N 340 1760 2680 1760 {lab=VSS}
+N 340 1760 2960 1760 {lab=VSS}
 C {capa.sym} 400 1730 0 0 {name=Cw1 m=1 value=3.0f footprint=1206 device="wire load"}
 N 400 1680 400 1700 {lab=back}
 C {lab_pin.sym} 400 1680 0 0 {name=l65 lab=back}
@@ -409,3 +457,9 @@ C {lab_pin.sym} 2500 1680 0 0 {name=l80 lab=s2}
 C {capa.sym} 2640 1730 0 0 {name=Cw17 m=1 value=1.8f footprint=1206 device="wire load"}
 N 2640 1680 2640 1700 {lab=s3}
 C {lab_pin.sym} 2640 1680 0 0 {name=l81 lab=s3}
+C {capa.sym} 2780 1730 0 0 {name=Cw18 m=1 value=2.2f footprint=1206 device="wire load"}
+N 2780 1680 2780 1700 {lab=en_b}
+C {lab_pin.sym} 2780 1680 0 0 {name=l93 lab=en_b}
+C {capa.sym} 2920 1730 0 0 {name=Cw19 m=1 value=1.8f footprint=1206 device="wire load"}
+N 2920 1680 2920 1700 {lab=rel_supply}
+C {lab_pin.sym} 2920 1680 0 0 {name=l94 lab=rel_supply}

@@ -64,7 +64,8 @@ def groups():
         mos("Mron_off", "ron_gate", "en_b", "VSS", "VSS", "nfet_01v8", 0.42, 0.5, 1,
             "turns Ron off while EN is low, so the string draws nothing"),
         mos("Men_n", "en_b", "EN", "VSS", "VSS", "nfet_01v8", 0.42, 0.15, 1, "minimum inverter"),
-        mos("Men_p", "en_b", "EN", "VDD", "VDD", "pfet_01v8", 0.84, 0.15, 1, "minimum inverter"),
+        mos("Men_p", "en_b", "EN", "VDD", "VDD", "pfet_01v8", 1.26, 0.25, 1,
+            "off with VDD across it while EN is high, so as long as the select buffers' p side"),
     ]
 
     # string from tap 0 (longest, slowest) down to tap 63
@@ -97,6 +98,8 @@ def groups():
     lines = [mos(f"Ml{fine}", "FB", f"self_g{fine}", f"line{fine}", "VSS", "nfet_01v8_lvt", 10, 0.15, 2,
                  "same as the tap switches, so the path is symmetric") for fine in range(8)]
 
+    long_p = ("static buffers, so L=0.25 cuts the leakage of a p-channel device off with VDD "
+              "across it from 107 to 0.01 nA/um (ff, 105 C, 1.98 V)")
     buffers = []
     for select in [f"C{i}" for i in range(8)] + [f"F{j}" for j in range(8)]:
         low = select.lower()
@@ -104,10 +107,11 @@ def groups():
         buffers += [
             mos(f"Mb{low}n1", f"sel{low}_b", f"SEL_{select}", "VSS", "VSS", "nfet_01v8", 0.42, 0.15, 1,
                 "pin sees one small gate"),
-            mos(f"Mb{low}p1", f"sel{low}_b", f"SEL_{select}", "VDD", "VDD", "pfet_01v8", 0.84, 0.15, 1),
+            mos(f"Mb{low}p1", f"sel{low}_b", f"SEL_{select}", "VDD", "VDD", "pfet_01v8", 1.26, 0.25, 1,
+                long_p),
             mos(f"Mb{low}n2", gate, f"sel{low}_b", "VSS", "VSS", "nfet_01v8", 0.84, 0.15, 1,
                 "drives eight switch gates"),
-            mos(f"Mb{low}p2", gate, f"sel{low}_b", "VDD", "VDD", "pfet_01v8", 1.68, 0.15, 1),
+            mos(f"Mb{low}p2", gate, f"sel{low}_b", "VDD", "VDD", "pfet_01v8", 2.52, 0.25, 1, long_p),
         ]
 
     return [("follower, Ron and enable", core), ("string", string), ("tap switches", taps),

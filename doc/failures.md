@@ -208,3 +208,27 @@ Seen: eight trim runs at the extremes of MOS against R and C, started while thre
 Cause: the trim deck on the redrawn core takes 28 to 32 minutes even with eight runs alone on eight cores, so any other load pushes it past 30.
 
 Fix: the trim and drift benches may take 45 minutes (minutes = 45, and 2700 s for each of the drift command's own runs). The slower deck itself is listed with the CI budget.
+
+## A slow trim deck that was the tester clock
+
+Seen: one trim search on the extracted core took 16 minutes of CPU alone and 21 to 26 minutes in CI, for about 420 us of simulated time, where the osc deck runs at about 1 s of CPU per us.
+
+Cause: CLK_TRIM was a 16 MHz pulse source with 2 ns edges. Each edge put a breakpoint in the analog run, and the steps after it, so 60 us of the deck took 28,454 time points against 11,671 with the clock stopped (profile runs of the trim deck at tt).
+
+Fix: the d_cosim wrapper makes CLK_TRIM inside Icarus, which counts the same edges with no analog time points.
+
+## Time reversal in the logic's co-simulation
+
+Seen: with CLK_TRIM made inside Icarus, the trim deck logged "time reversal in Icarus Shim VPI" three times a search, and signoff took no figure from it.
+
+Cause: the logic's outputs changed on internal clock edges between two analog time points. d_cosim then cut the analog step back to the change, and where that step failed to converge the simulator retreated to before the logic's own time.
+
+Fix: the wrapper passes its outputs on at the rising edges of a 1 MHz strobe from the deck, which is an input, so an output changes only at an analog time point. The code reaches the string within 1 us, inside the period that the logic leaves to settle after each change, and the search at tt held the same codes (33 and 34) as with the analog clock.
+
+## Ringing in the leakage deck
+
+Seen: the trim logic's leakage deck, run for 10 ms with the clocks stopped, read 1.13 uA of supply current and -0.70 uA at ground.
+
+Cause: with millisecond steps, trapezoidal integration rang on the cells' capacitances.
+
+Fix: Gear integration, and an explicit maximum step, since ngspice otherwise held the step to the 0.1 ns print step and the run passed its time limit. The logic then reads 3.78 nA.
