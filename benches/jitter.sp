@@ -21,6 +21,9 @@ Xcomp vdd 0 en vbp vbpc inp inn cout coqlo_comp
 Lservo cout inn 1e6
 Cservo inn 0 1
 
+* ngspice runs no noise analysis under KLU, the sign-off's solver
+.option sparse
+
 .control
 * one ramp lasts about t1 at 100 kHz; noise below 100 Hz is wander, not cycle jitter
 let t1 = 5e-6

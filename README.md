@@ -36,8 +36,8 @@ The IP is the analog macro coqlo_osc and the trim logic coqlo_trim, placed side 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VREF12 | input | 1.2 V from the chip reference, gate loads only |
-| VREF06 | input | 0.6 V tap of the same reference, gate loads only |
+| VREF12 | input | 1.2 V from the chip's reference. It drives gates in the bias and the OTA, and the sources of two 1/0.5 um PMOS switches, one that presets the OTA's output while EN is low and one that ties Ron's gate to it while EN is high |
+| VREF06 | input | 0.6 V tap of the same reference. It drives the OTA's input gates, the comparator's reference input and a 30 x 30 um MIM capacitor to VSS, and it takes a kick at every discharge (54.9 mV peak to peak from a 25 kOhm source at tt, design review finding P6, not yet mended) |
 | EN | input | high to run; low turns the bias off, holds the ramp empty and resets the divider |
 | CLK_OUT | output | 100 kHz, 50% duty |
 | CLK_TRIM | input | 16 MHz during production trim, stopped otherwise |
@@ -52,42 +52,45 @@ Between the two, the logic drives the macro's one-hot tap selects SEL_C[7:0] and
 
 With EN high and CLK_TRIM running, a rising edge on START begins the search. For each of bits 5 down to 0 the logic waits one output period, counts CLK_TRIM over four periods and keeps the bit when the count is above 640, which means the oscillator is slow. Of the last kept and the last dropped trial it holds the one whose count is nearer 640, and raises DONE. When no bit was kept, a seventh trial counts code 0. A search takes about 350 us. OVR puts OVR_CODE on the decoders at any time, so a code stored elsewhere can be forced after power-up.
 
-Code 32 sits about 1.3 codes below 100 kHz at typical (98.90 kHz in the osc bench at tt, CI run of commit eac23e5). This puts 100 kHz one to three codes from the end of the range at each of the four extremes of MOS against R and C at 27 C and 1.8 V, where the trim bench holds codes 1 to 62 (doc/crossings.md). Over the sign-off corners the trim uses codes 2 to 62, and one code moves the frequency by about 0.87%.
+Code 32 sits about 1.4 codes below 100 kHz at typical (98.82 kHz in the osc bench at tt, CI run of commit 37a67c3). This put 100 kHz one to three codes from the end of the range at each of the four extremes of MOS against R and C at 27 C and 1.8 V, where the trim bench held codes 1 to 62 on the tree of 852722b (doc/crossings.md), before the shaper, comparator and buffer changes moved code 32 by -0.08%. Over the sign-off corners the trim uses codes 2 to 62, and one code moves the frequency by about 0.87%.
 
 ## Results
 
-The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of commit eac23e5 on 2026-12-25 with an empty HOME (verdict SIGNOFF PASS for coqlo and for each drawn leaf, exit 0). The drawn core (coqlo_ota, coqlo_rdac, coqlo_mirror, coqlo_comp) is simulated from its extracted layout, capacitance only, and the other leaves from their schematics with junction areas and estimated wire loads; signoff labels such mixed runs "schematic". Each row is judged at tt, ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 105 C, low R and C) unless its limit names one corner. The datasheet (doc/datasheet.md) gives the same figures for a chip team, with the trim procedure and plots.
+The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of commit 37a67c3 on 2026-12-25 with an empty HOME (verdict SIGNOFF PASS for coqlo and for each drawn leaf, exit 0), except the jitter, which that run did not measure (see below). The drawn core (coqlo_ota, coqlo_rdac, coqlo_mirror, coqlo_comp) is simulated from its extracted layout, capacitance only, and the other leaves from their schematics with junction areas and estimated wire loads; signoff labels such mixed runs "schematic". Each row is judged at tt, ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 105 C, low R and C) unless its limit names one corner. The datasheet (doc/datasheet.md) gives the same figures for a chip team, with the trim procedure and plots.
 
 | Row | Limit | Worst, corner | Status |
 |---|---|---|---|
-| Mid-code frequency (main_typical) | 95 to 105 kHz at tt | 98.90 kHz | met |
+| Mid-code frequency (main_typical) | 95 to 105 kHz at tt | 98.82 kHz | met |
 | Duty cycle at mid-code (main_corners) | 49 to 51% | 49.999% (ss) | met |
-| Trimmed frequency error, reference at -2.5% and +2.5% (trim_freq) | within 0.75% | +0.34% (ff, +2.5%), codes 2 to 62 | met |
-| Drift at the trimmed code, highest (drift_high) | at most 2.5% | +0.52% (ff, 105 C, 1.62 V) | met |
-| Drift at the trimmed code, lowest (drift_low) | at least -2.5% | -0.33% (ss, -40 C, 1.62 V) | met |
+| Trimmed frequency error, reference at -2.5% and +2.5% (trim_freq) | within 0.75% | +0.20% (ff, +2.5%), codes 2 to 62 | met |
+| Drift at the trimmed code, highest (drift_high) | at most 2.5% | +0.43% (ff, 105 C, 1.62 V) | met |
+| Drift at the trimmed code, lowest (drift_low) | at least -2.5% | -0.32% (ss, -40 C, 1.62 V) | met |
 | DAC step, smallest and largest (dac_step_min, dac_step_max) | 0.25% to 0.9% | 0.858% (ff), 0.874% (ss) | met |
-| DAC step over 30 seeds at each corner (dac_step_min_mc, dac_step_max_mc) | 0.25% to 0.9% | 0.854% (ff), 0.887% (ss) | met |
+| DAC step over 30 seeds at each corner (dac_step_min_mc, dac_step_max_mc) | 0.25% to 0.9% | 0.853% (ff), 0.886% (ss) | met |
 | DAC range above and below mid-code (dac_range_up, dac_range_down) | at least 15% | +30.6%, -24.1% (ff) | met |
-| Comparator offset sigma, 30 samples (comp_offset) | at most 2 mV | 1.40 mV (tt) | met |
+| Comparator offset sigma, 30 samples (comp_offset) | at most 2 mV | 1.23 mV (tt) | met |
 | Charging-current drift, worst of 30 samples (igen_drift_high, igen_drift_low) | within 2% | +0.48%, -0.83% (tt) | met |
-| Supply current (supply_current) | at most 15 uA at tt | 11.23 uA, macro alone | met, logic leakage not included (pending) |
-| First full period after EN (first_period) | at most 25 us | 21.54 us (ss) | met |
+| Supply current (supply_current) | at most 15 uA at tt | 11.35 uA, of which 3.8 nA is the trim logic's leakage | met |
+| Supply current with EN low (disabled_current, the IP's own row) | at most 100 nA | 82.8 nA (ff) | met |
+| First full period after EN (first_period) | at most 25 us | 21.56 us (ss) | met |
 | Loop phase margin, codes 0, 32, 63 (loop_phase_margin) | at least 60 deg | 65.0 deg (ff) | met |
-| Shortest CLK_OUT half period (clock_min_half, startup_min_half) | at least 2 us | 3.91 us, 4.91 us (ff) | met |
+| Shortest CLK_OUT half period (clock_min_half, startup_min_half) | at least 2 us | 3.91 us, 4.92 us (ff) | met |
 | Model's trimmed frequency against the transistors' (model_agreement) | within 1% | -0.024% (ss), codes 33, 61, 2 | met |
-| Model against osc runs where nothing was fitted (model_unfitted) | within 0.3% | 0.043% (ff) | met |
+| Model against osc runs where nothing was fitted (model_unfitted) | within 0.3% | 0.048% (ff) | met |
 | Failed checks of the logic testbench (logic_bench) | 0 | 0 of 234 | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | met |
 | Routing, DRC and antenna violations of the logic (flow_violations) | 0 | 0 | met |
 | Worst setup and hold slack of the logic, 5% derate (flow_setup_slack, flow_hold_slack) | at least 0 | 34.22 ns (slow), 0.0995 ns (fast) | met |
-| Drift, stretch (drift_high_stretch, drift_low_stretch) | within 1% | +0.52% (ff), -0.33% (ss) | met (stretch) |
-| Cycle jitter, .noise estimate, stretch (cycle_jitter) | at most 50 ppm | 149.8 ppm (ff) | missed (stretch) |
+| Drift, stretch (drift_high_stretch, drift_low_stretch) | within 1% | +0.43% (ff), -0.32% (ss) | met (stretch) |
+| Cycle jitter, .noise estimate, stretch (cycle_jitter) | at most 50 ppm | 148.6 ppm (ss) | missed (stretch) |
 
-Each drawn leaf passes DRC (Magic and the kit's KLayout deck), LVS and its own row on the extracted cell in the same run: rdac_step_max, ota_dvgs, mirror_error and comp_offset_sys. All four planted faults were caught: fault-loop-cap misses loop_phase_margin, fault-mirror-width misses main_typical, fault-logic-neighbour fails logic_bench, and fault-layout-via fails the comparator's LVS. With the mirror-width fault applied (output side 88 um wide against 80), the osc bench gives 108.22 kHz at mid-code in the same run. Its effect on the model's current was measured on the earlier 50 um mirror (1.0018 to 1.1029 uA at mid-code, model bench at tt on a patched copy of commit 0c0295d) and was not measured again on the 80 um one.
+Each drawn leaf passes DRC (Magic and the kit's KLayout deck), LVS and its own row on the extracted cell in the same run: rdac_step_max, ota_dvgs, mirror_error and comp_offset_sys. All four planted faults were caught: fault-loop-cap misses loop_phase_margin, fault-mirror-width misses main_typical, fault-logic-neighbour fails logic_bench, and fault-layout-via fails the comparator's LVS. With the mirror-width fault applied (output side 88 um wide against 80), the osc bench gives 108.12 kHz at mid-code in the same run. Its effect on the model's current was measured on the earlier 50 um mirror (1.0018 to 1.1029 uA at mid-code, model bench at tt on a patched copy of commit 0c0295d) and was not measured again on the 80 um one.
 
-The model (coqlo/model.py) builds the period as T = 2(t1 + tau + tr) with t1 = C (VREF06 + offset(I) - restart) / I and offset(I) = offset0 + k C / I, because a slower ramp trips the comparator later. The current per code comes from the current generator at DC, every code at 27 C and 1.8 V and every ninth code elsewhere. C, the comparator's offset and delay and the pulse come from a block run of the ramp, comparator and shaper charged by the current generator, at codes 2, 32 and 61 at -40, 27 and 105 C, and at the trimmed code at 1.62 and 1.98 V. Its trimmed code is the one the logic's own rule picks (33 at tt, 61 at ss, 2 at ff). There its frequency agrees with a whole-core run within 0.025% (model_agreement), and it agrees within 0.043% with separate osc-bench runs at points that no term was fitted on: code 63, the lowest code that oscillates in the osc window, and the trimmed code less 8 at -40 and 105 C (model_unfitted, limit 0.3%). Thirty seeded runs give the charging current's sigma (0.55% to 0.57%), each string step's own sigma (0.002% of the current) and the delay's sigma (10 to 10.5 ns). Over 1000 draws of all three per corner and reference offset, the sweep prints the share of dies that trim within 0.75%, at the sign-off corners and at the four extremes. These figures come from the model bench of the CI run of commit eac23e5, and coqlo/params holds the parameters of that run, with those of the four extremes from the same bench run through crossings/coqlo_crossings.toml on the same circuits.
+The model (coqlo/model.py) builds the period as T = 2(t1 + tau + tr) with t1 = C (VREF06 + offset(I) - restart) / I and offset(I) = offset0 + k C / I, because a slower ramp trips the comparator later. The current per code comes from the current generator at DC, every code at 27 C and 1.8 V and every ninth code elsewhere. C, the comparator's offset and delay and the pulse come from a block run of the ramp, comparator and shaper charged by the current generator, at codes 2, 32 and 61 at -40, 27 and 105 C, and at the trimmed code at 1.62 and 1.98 V. Its trimmed code is the one the logic's own rule picks (33 at tt, 61 at ss, 2 at ff). There its frequency agrees with a whole-core run within 0.025% (model_agreement), and it agrees within 0.048% with separate osc-bench runs at points that no term was fitted on: code 63, the lowest code that oscillates in the osc window, and the trimmed code less 8 at -40 and 105 C (model_unfitted, limit 0.3%). Thirty seeded runs give the charging current's sigma (0.55% to 0.57%), each string step's own sigma (0.002% of the current) and the delay's sigma (8.2 to 8.5 ns). Over 1000 draws of all three per corner and reference offset, the sweep prints the share of dies that trim within 0.75%, at the sign-off corners and at the four extremes. These figures come from the model bench of the CI run of commit 37a67c3, and coqlo/params holds the parameters of that run, with those of the four extremes from the same bench run through crossings/coqlo_crossings.toml on the same circuits.
 
-The charging current's sigma at mid-code is 0.56% with the core extracted (igen, 30 seeds, tt, same run), and the MOS corner moves the frequency by 0.24% at most at one R and C (osc bench at codes 0 and 63 at the four extremes, core extracted). Over 1.62 to 1.98 V the trimmed frequency moves by at most 0.08% at tt, 0.18% at ff and 0.22% at ss (drift bench, supply_span_pct). The whole run took 58 minutes 6 seconds on 8 cores, against the aim of 30 minutes (see signoff/pending).
+The charging current's sigma at mid-code is 0.56% with the core extracted (igen, 30 seeds, tt, same run), and the MOS corner moves the frequency by 0.24% at most at one R and C (osc bench at codes 0 and 63 at the four extremes, core extracted). Over 1.62 to 1.98 V the trimmed frequency moves by at most 0.06% at tt, 0.19% at ff and 0.20% at ss (drift bench, supply_span_pct). The whole run took 20 minutes 50 seconds on 8 cores and 146 CPU-minutes (user and system time of `.ci/run` and everything it started, from /usr/bin/time), against the aim of 30 minutes and 200 CPU-minutes.
+
+That run printed no jitter figure, because ngspice runs no noise analysis under KLU, the solver that the sign-off's options choose. The jitter deck now sets the sparse solver for itself, and `signoff sim signoff/coqlo.toml jitter` on 37a67c3 with that deck gives 146.4 ppm at tt and 148.6 ppm at ss and ff.
 
 signoff/pending lists every part that is not built yet and every figure that is not met, with its reason.
 
@@ -111,7 +114,7 @@ The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, O
 | `python3 doc/plot_figures.py --run NAME` | redraws the datasheet's plots from a sign-off run folder and the model's parameters (needs matplotlib) |
 | `make test` | builds the netlists, the logic and the layout, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`make sim`, `make trim` and `make mc` run the sign-off decks through sim/coqlo_sim.toml, which includes signoff/coqlo.toml and gives the decks bench names of their own (sim, trim_search, mc_comp and mc_igen). No row of the specification names these benches, so the commands judge nothing and print every figure at the corner, supply and temperature asked for (CORNER, VDD and TEMP, by default tt, 1.8 V and 27 C). VDD and TEMP do not follow the corner, so `make sim CORNER=ss` alone runs ss devices at 1.8 V and 27 C. The supply current is the osc deck's own, averaged over the same four periods as the frequency, so the idd deck is not run. Each command keeps its output in build/sim and exits non-zero when ngspice fails, when a measure that other figures rest on finds nothing, or when a figure that the command reports is missing or printed as none. The last check is needed because `signoff sim` exits 0 when a measure that nothing else uses finds nothing. `make test` passes when the verdict is SIGNOFF PASS or SIGNOFF OPEN, the latter meaning that everything that failed is listed in signoff/pending. A whole run took about 38 minutes on 8 cores.
+`make sim`, `make trim` and `make mc` run the sign-off decks through sim/coqlo_sim.toml, which includes signoff/coqlo.toml and gives the decks bench names of their own (sim, trim_search, mc_comp and mc_igen). No row of the specification names these benches, so the commands judge nothing and print every figure at the corner, supply and temperature asked for (CORNER, VDD and TEMP, by default tt, 1.8 V and 27 C). VDD and TEMP do not follow the corner, so `make sim CORNER=ss` alone runs ss devices at 1.8 V and 27 C. The supply current is the osc deck's own, averaged over the same four periods as the frequency, so the idd deck is not run. Each command keeps its output in build/sim and exits non-zero when ngspice fails, when a measure that other figures rest on finds nothing, or when a figure that the command reports is missing or printed as none. The last check is needed because `signoff sim` exits 0 when a measure that nothing else uses finds nothing. `make test` passes when the verdict is SIGNOFF PASS or SIGNOFF OPEN, the latter meaning that everything that failed is listed in signoff/pending. A whole run took about 21 minutes on 8 cores (CI run of 37a67c3).
 
 ## Layout of the tree
 
@@ -129,4 +132,5 @@ The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, O
 | tests | pytest tests of the Python package, with their inputs and the planted faults' patches in tests/cases |
 | signoff | the sign-off configuration (coqlo.toml, kind models), one configuration of kind analog for each drawn leaf, the specification's limits and the pending list |
 | crossings | the configuration of the crossing runs, which CI does not run |
+| sim | the designer's configuration that make sim, make trim and make mc run, with benches that no row judges |
 | doc | the datasheet, the design review, the failures met while building, the crossing results, and the plots with their scripts |

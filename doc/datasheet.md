@@ -17,8 +17,8 @@ The IP is two blocks placed side by side: the analog macro coqlo_osc and the tri
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VREF12 | input | 1.2 V from the chip's reference, gate loads only |
-| VREF06 | input | 0.6 V tap of the same reference, gate loads only |
+| VREF12 | input | 1.2 V from the chip's reference. It drives gates in the bias and the OTA, and the sources of two 1/0.5 um PMOS switches, one that presets the OTA's output while EN is low and one that ties Ron's gate to it while EN is high |
+| VREF06 | input | 0.6 V tap of the same reference. It drives the OTA's input gates, the comparator's reference input and a 30 x 30 um MIM capacitor to VSS, and it takes a kick at every discharge (54.9 mV peak to peak from a 25 kOhm source at tt, design review finding P6, not yet mended) |
 | EN | input | high to run; low turns the bias off, holds the ramp empty and resets the divider |
 | CLK_OUT | output | 100 kHz, 50% duty, rail to rail |
 | CLK_TRIM | input | 16 MHz during trim, stopped otherwise |
@@ -62,17 +62,17 @@ A higher code selects a shorter string and a higher frequency. The 63 segments a
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Frequency at code 32, 27 C, 1.8 V | 98.90 kHz | | | transistors, core extracted, CI run of eac23e5 |
-| Smallest and largest step of the charging current | 0.871%, 0.872% | 0.871%, 0.874% | 0.858%, 0.866% | transistors, core extracted, CI run of eac23e5 |
-| Smallest and largest step over 30 mismatch seeds | | | | 0.854% to 0.887% over the three corners, transistors, core extracted, CI run of eac23e5 |
-| Range above and below code 32 | +30.9%, -24.2% | +30.9%, -24.3% | +30.6%, -24.1% | transistors, core extracted, CI run of eac23e5 |
-| Code held by the trim (reference at -2.5% and +2.5%) | 33 to 34 | 61 to 62 | 2 to 3 | transistors, core extracted, CI run of eac23e5 |
+| Frequency at code 32, 27 C, 1.8 V | 98.82 kHz | | | transistors, core extracted, CI run of 37a67c3 |
+| Smallest and largest step of the charging current | 0.871%, 0.872% | 0.871%, 0.874% | 0.858%, 0.866% | transistors, core extracted, CI run of 37a67c3 |
+| Smallest and largest step over 30 mismatch seeds | | | | 0.853% to 0.886% over the three corners, transistors, core extracted, CI run of 37a67c3 |
+| Range above and below code 32 | +30.9%, -24.2% | +30.9%, -24.3% | +30.6%, -24.1% | transistors, core extracted, CI run of 37a67c3 |
+| Code held by the trim (reference at -2.5% and +2.5%) | 33 to 34 | 61 to 62 | 2 to 3 | transistors, core extracted, CI run of 37a67c3 |
 
 The frequency for every code at each corner is printed by `python -m coqlo.model sweep --codes 0:63`.
 
 ### Production spread
 
-At one R and C, the MOS corner moves the frequency by 0.24% at most, so the ends of the trim range are set by the kit's R and C corners and the reference. At the four extremes of MOS against R and C at 27 C and 1.8 V (ss and ff devices, each with high and with low R and C) the trim bench holds codes 1 to 62 with the reference at either sign, each within 0.34% and with at least one code to spare at the end it approaches (doc/crossings.md, trim bench on the extracted core, tree of commit 852722b).
+At one R and C, the MOS corner moves the frequency by 0.24% at most, so the ends of the trim range are set by the kit's R and C corners and the reference. At the four extremes of MOS against R and C at 27 C and 1.8 V (ss and ff devices, each with high and with low R and C) the trim bench holds codes 1 to 62 with the reference at either sign, each within 0.34% and with at least one code to spare at the end it approaches (doc/crossings.md, trim bench on the extracted core, tree of commit 852722b). Those runs came before the changes to the shaper, the comparator and the string's select buffers in 37a67c3, which moved the frequency at code 32 by -0.08%, and were not repeated.
 
 ![Frequency against code](codes.png)
 
@@ -82,10 +82,10 @@ The trim bench runs the logic in d_cosim against the whole macro with the 16 MHz
 
 | Reference error | tt | ss | ff |
 |---|---|---|---|
-| -2.5% | +0.11% | +0.21% | +0.33% |
-| +2.5% | +0.17% | +0.30% | +0.34% |
+| -2.5% | +0.02% | +0.10% | +0.19% |
+| +2.5% | +0.08% | +0.19% | +0.20% |
 
-Limit: within 0.75% at every corner. Transistors, core extracted, CI run of eac23e5.
+Limit: within 0.75% at every corner. Transistors, core extracted, CI run of 37a67c3.
 
 ![Trim error](trim.png)
 
@@ -95,11 +95,11 @@ The drift bench trims at 27 C and 1.8 V by the logic's own search, then runs the
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Highest drift | +0.00% | +0.05% | +0.52% (105 C, 1.62 V) |
-| Lowest drift | -0.28% | -0.33% (-40 C, 1.62 V) | -0.22% |
-| Supply span, 1.62 to 1.98 V | 0.08% | 0.22% | 0.18% |
+| Highest drift | +0.00% | +0.03% | +0.43% (105 C, 1.62 V) |
+| Lowest drift | -0.28% | -0.32% (-40 C, 1.62 V) | -0.15% |
+| Supply span, 1.62 to 1.98 V | 0.06% | 0.20% | 0.19% |
 
-Limit: within 2.5% (stretch aim 1%). Transistors, core extracted, CI run of eac23e5.
+Limit: within 2.5% (stretch aim 1%). Transistors, core extracted, CI run of 37a67c3.
 
 ![Frequency against temperature](drift.png)
 
@@ -109,29 +109,39 @@ Local mismatch moves a die's frequency before trim. The model bench measures it 
 
 | Corner | Current sigma | Step sigma | Delay sigma | Yield, reference -2.5% | Yield, reference +2.5% | Worst error |
 |---|---|---|---|---|---|---|
-| tt | 0.56% | 0.002% | 10.2 ns | 100% | 100% | 0.51% |
-| ss | 0.57% | 0.002% | 10.0 ns | 100% | 100% | 0.49% |
-| ff | 0.55% | 0.002% | 10.5 ns | 100% | 100% | 0.50% |
-| ss_high_27 | 0.57% | 0.002% | 10.0 ns | 100% | 100% | 0.49% |
-| ss_low_27 | 0.60% | 0.002% | 10.2 ns | 100% | 100% | 0.50% |
-| ff_high_27 | 0.53% | 0.002% | 10.3 ns | 100% | 100% | 0.50% |
-| ff_low_27 | 0.55% | 0.002% | 10.5 ns | 100% | 100% | 0.50% |
+| tt | 0.56% | 0.002% | 8.3 ns | 100% | 100% | 0.51% |
+| ss | 0.57% | 0.002% | 8.2 ns | 100% | 100% | 0.49% |
+| ff | 0.55% | 0.002% | 8.5 ns | 100% | 100% | 0.51% |
+| ss_high_27 | 0.57% | 0.002% | 8.2 ns | 100% | 100% | 0.49% |
+| ss_low_27 | 0.60% | 0.002% | 8.3 ns | 100% | 100% | 0.50% |
+| ff_high_27 | 0.53% | 0.002% | 8.2 ns | 100% | 100% | 0.50% |
+| ff_low_27 | 0.55% | 0.002% | 8.5 ns | 100% | 100% | 0.51% |
 
 The last four rows are the extremes of MOS against R and C at 27 C and 1.8 V, where the yield is printed and not bound.
 
-Model, parameters from the model bench of the CI run of eac23e5 (sign-off corners) and from the same bench at the extremes on the same tree. The model's trimmed frequency agrees with a whole-core run at the same code within 0.025% (model_agreement, limit 1%), and with osc-bench runs at points where no term was fitted within 0.043% (model_unfitted, limit 0.3%).
+Model, parameters from the model bench of the CI run of 37a67c3 (sign-off corners) and from the same bench at the extremes on the same circuits (`signoff sim crossings/coqlo_crossings.toml model`). The ss and ff corners share their devices and their R and C with ss_high_27 and ff_low_27, and the model bench runs its own temperatures and supplies, so those pairs agree. The model's trimmed frequency agrees with a whole-core run at the same code within 0.025% (model_agreement, limit 1%), and with osc-bench runs at points where no term was fitted within 0.048% (model_unfitted, limit 0.3%).
 
 ## Supply current
 
-11.23 uA at tt, 1.8 V, 27 C, oscillating at code 32 (transistors, core extracted, CI run of eac23e5; limit 15 uA). This figure is the macro alone. The trim logic's leakage with its clock stopped is not in it yet: a run of the logic's 371 gates alone on the kit's cell netlists gave 3.8 nA at tt, which would add 0.03%, but the two together in one deck were too slow for CI (signoff/pending). With EN low the macro draws 13 nA at tt (schematic osc runs).
+11.35 uA at tt, 1.8 V, 27 C, oscillating at code 32, with the trim logic holding its code and its clock stopped (transistors, core extracted, CI run of 37a67c3; limit 15 uA). The macro draws 11.346 uA of it. The logic's 372 cells, synthesised to sky130_fd_sc_hd and run on the kit's cell netlists in a deck of their own after a reset, leak 3.78 nA from VPWR.
+
+### With EN low
+
+EN low turns the bias off, holds the ramp empty and parks every node, so only leakage is left. The current is taken at a DC operating point with the code pins held at code 32.
+
+| Corner | tt | ss | ff |
+|---|---|---|---|
+| Supply current, EN low | 0.64 nA | 0.44 nA | 82.8 nA |
+
+Transistors, core extracted, CI run of 37a67c3 (row disabled_current, at most 100 nA, the IP's own limit). At ff and 105 C the rest is mostly the comparator's tail through its NMOS load (36.8 nA), the divider (18.6 nA) and the shaper (15.0 nA). The reference pins take under 1 nA.
 
 ## Start-up
 
-The first full output period ends within 21.5 us of EN rising, at the code nearest 100 kHz (ss; 20.3 us at tt and 18.8 us at ff; limit 25 us). The shortest CLK_OUT high or low time from the first rising edge on is 4.9 us, so no runt reaches the load. Transistors, core extracted, CI run of eac23e5.
+The first full output period ends within 21.6 us of EN rising, at the code nearest 100 kHz (ss; 20.4 us at tt and 18.9 us at ff; limit 25 us). The shortest CLK_OUT high or low time from the first rising edge on is 4.9 us, so no runt reaches the load. Transistors, core extracted, CI run of 37a67c3.
 
 ## Jitter
 
-The cycle jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter bench integrates the .noise of the comparator and of the current generator over the ramp and refers it to time through the ramp's slope. The estimate is 147 ppm rms at tt, 149 ppm at ss and 150 ppm at ff (CI run of eac23e5), against a stretch aim of 50 ppm. The charging current's noise on 4.7 pC per ramp dominates.
+The cycle jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter bench integrates the .noise of the comparator and of the current generator over the ramp and refers it to time through the ramp's slope. The estimate is 146 ppm rms at tt and 149 ppm at ss and ff (`signoff sim signoff/coqlo.toml jitter` on 37a67c3 with the deck on ngspice's sparse solver, since the CI run of 37a67c3 ran it under KLU, which has no noise analysis), against a stretch aim of 50 ppm. The charging current's noise on 4.7 pC per ramp dominates.
 
 ## Comparison
 
@@ -144,9 +154,9 @@ The table sets Coqlo beside the RC oscillator of "Low power consumption, high pr
 | Supply | 1.62 to 1.98 V | 2.5 to 5.5 V |
 | Temperature | -40 to 105 C | -40 to 125 C |
 | Trim | 6 bits, 0.87% per step, by an on-chip search | 5 bits by fuses, 0.3% per step |
-| Frequency error over temperature | -0.33% to +0.52% (worst corner, after trim) | -0.3% to +0.79% of the period |
-| Supply sensitivity | 0.6%/V (0.22% over 0.36 V, ss) | 0.31%/V |
-| Current | 11.2 uA at 1.8 V (20 uW) | 5.1 uA at most (28.6 uW) |
+| Frequency error over temperature | -0.32% to +0.43% (worst corner, after trim) | -0.3% to +0.79% of the period |
+| Supply sensitivity | 0.56%/V (0.20% over 0.36 V, ss) | 0.31%/V |
+| Current | 11.35 uA at 1.8 V (20 uW) | 5.1 uA at most (28.6 uW) |
 | Source of the figures | transistors over three process corners, core extracted | Spectre simulation, typical process |
 
 The paper's supply range is wider and its current lower. Coqlo's figures hold at the slow and fast process corners with the extracted core, and its search trims the part at test without fuses.

@@ -232,3 +232,11 @@ Seen: the trim logic's leakage deck, run for 10 ms with the clocks stopped, read
 Cause: with millisecond steps, trapezoidal integration rang on the cells' capacitances.
 
 Fix: Gear integration, and an explicit maximum step, since ngspice otherwise held the step to the 0.1 ns print step and the run passed its time limit. The logic then reads 3.78 nA.
+
+## No noise analysis under KLU
+
+Seen: with KLU as the sign-off's solver, the jitter bench printed no figure at any corner in the CI run of 37a67c3, and its log said "Noise simulation is not (yet) supported with 'option KLU'".
+
+Cause: ngspice runs .noise only with its default sparse solver.
+
+Fix: the jitter deck sets `.option sparse` for itself. The disabled deck does the same, because with KLU its operating point at tt did not converge.
