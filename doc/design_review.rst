@@ -316,4 +316,4 @@ The same review read the netlists and the benches and ran short decks at single 
      - A designer's configuration, sim/coqlo_sim.toml, includes the sign-off configuration and adds benches on the same decks that no row refers to (sim, trim_search, mc_comp and mc_igen). make sim, make trim and make mc run it and fail only when ngspice or a measure failed. `make sim CORNER=ss VDD=1.62 TEMP=-40` exits 0 and prints 78.55 kHz at code 32, 49.999% and 9.53 uA.
      - make sim, make trim, make mc
 
-The same review found CI at 35.6 minutes, and the redrawn core took it to 58 minutes 6 seconds. Three things set that time, each found by profile runs of single decks. The trim deck's 16 MHz CLK_TRIM was an analog pulse, and its edges forced 2.4 times the time points of the same deck with the clock stopped. It is now made inside the co-simulation, and the logic's outputs pass to the string on a 1 MHz strobe so that they change only at analog time points. KLU took a third less CPU than ngspice's default solver on the osc deck for the same frequency within 1 ppm. The drift command and the model read the frequency from two settled periods instead of four, which agree within 10 ppm. The CI run of 37a67c3 took 20 minutes 50 seconds and 146 CPU-minutes on 8 cores with every row run, although the jitter bench printed nothing there, because ngspice has no noise analysis under KLU. That deck now sets the sparse solver for itself.
+The same review found CI at 35.6 minutes, and the redrawn core took it to 58 minutes 6 seconds. Three things set that time, each found by profile runs of single decks. The trim deck's 16 MHz CLK_TRIM was an analog pulse, and its edges forced 2.4 times the time points of the same deck with the clock stopped. It is now made inside the co-simulation, and the logic's outputs pass to the string on a 1 MHz strobe so that they change only at analog time points. KLU took a third less CPU than ngspice's default solver on the osc deck for the same frequency within 1 ppm. The drift command and the model read the frequency from two settled periods instead of four, which agree within 10 ppm. The CI run of 37a67c3 took 20 minutes 50 seconds and 146 CPU-minutes on 8 cores with every row run, although the jitter bench printed nothing there, because ngspice has no noise analysis under KLU. That deck now sets the sparse solver for itself, and the CI run of 794d324 took 22 minutes 5 seconds and 154 CPU-minutes with the jitter measured.

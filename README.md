@@ -2,7 +2,7 @@
 
 Coqlo is a 100 kHz relaxation-oscillator hard macro with production trim, built in SKY130 at 1.8 V. It is the sampling and wake-up timebase of a sensor chip. After one trim at 27 C it is meant to hold 100 kHz within 0.75%, and to drift no more than 2.5% from -40 to 105 C and from 1.62 to 1.98 V.
 
-A current generator charges a MIM capacitor from zero up to the 0.6 V reference. When the ramp reaches it, the comparator fires the discharge switch through a shaper, and a divide-by-two flip-flop turns the discharge pulses into a 50% clock. The charging current is set by a 6-bit unary string of res_high_po segments, and the trim logic finds the code at production test by counting a 16 MHz clock over four output periods. The segments are 2.85 um wide because the kit moves a poly resistor's width with the MOS corner's poly CD. On 0.69 um segments that moved the frequency by about 2.5% between ss and ff devices at one R and C, which made the crossings of MOS and passives, not the sign-off corners, the ends of the trim range. It is now 0.24% at most.
+A current generator charges a MIM capacitor from zero up to the 0.6 V reference. When the ramp reaches it, the comparator fires the discharge switch through a shaper, and a divide-by-two flip-flop turns the discharge pulses into a 50% clock. The charging current is set by a 6-bit unary string of res_high_po segments, and the trim logic finds the code at production test by counting a 16 MHz clock over four output periods. The segments are 2.85 um wide because the kit moves a poly resistor's width with the MOS corner's poly CD. On 0.69 um segments that moved the frequency by about 2.5% between ss and ff devices at one R and C, which made the crossings of MOS and passives, not the sign-off corners, the ends of the trim range. It is now 0.29% at most.
 
 ```
  VREF12 --+--> bias ----> OTA (1:N weak-inversion pair) --> follower --+
@@ -52,11 +52,11 @@ Between the two, the logic drives the macro's one-hot tap selects SEL_C[7:0] and
 
 With EN high and CLK_TRIM running, a rising edge on START begins the search. For each of bits 5 down to 0 the logic waits one output period, counts CLK_TRIM over four periods and keeps the bit when the count is above 640, which means the oscillator is slow. Of the last kept and the last dropped trial it holds the one whose count is nearer 640, and raises DONE. When no bit was kept, a seventh trial counts code 0. A search takes about 350 us. OVR puts OVR_CODE on the decoders at any time, so a code stored elsewhere can be forced after power-up.
 
-Code 32 sits about 1.4 codes below 100 kHz at typical (98.82 kHz in the osc bench at tt, CI run of commit 37a67c3). This put 100 kHz one to three codes from the end of the range at each of the four extremes of MOS against R and C at 27 C and 1.8 V, where the trim bench held codes 1 to 62 on the tree of 852722b (doc/crossings.md), before the shaper, comparator and buffer changes moved code 32 by -0.08%. Over the sign-off corners the trim uses codes 2 to 62, and one code moves the frequency by about 0.87%.
+Code 32 sits about 1.4 codes below 100 kHz at typical (98.82 kHz in the osc bench at tt, CI run of commit 37a67c3). This puts 100 kHz one to three codes from the end of the range at each of the four extremes of MOS against R and C at 27 C and 1.8 V, where the trim bench holds codes 1 to 62 (doc/crossings.md, tree of commit 794d324). Over the sign-off corners the trim uses codes 2 to 62, and one code moves the frequency by about 0.87%.
 
 ## Results
 
-The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of commit 37a67c3 on 2026-12-25 with an empty HOME (verdict SIGNOFF PASS for coqlo and for each drawn leaf, exit 0), except the jitter, which that run did not measure (see below). The drawn core (coqlo_ota, coqlo_rdac, coqlo_mirror, coqlo_comp) is simulated from its extracted layout, capacitance only, and the other leaves from their schematics with junction areas and estimated wire loads; signoff labels such mixed runs "schematic". Each row is judged at tt, ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 105 C, low R and C) unless its limit names one corner. The datasheet (doc/datasheet.md) gives the same figures for a chip team, with the trim procedure and plots.
+The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of commit 37a67c3 on 2026-12-25 with an empty HOME (verdict SIGNOFF PASS for coqlo and for each drawn leaf, exit 0), except the jitter, which comes from the CI run of 794d324 (see below). The drawn core (coqlo_ota, coqlo_rdac, coqlo_mirror, coqlo_comp) is simulated from its extracted layout, capacitance only, and the other leaves from their schematics with junction areas and estimated wire loads; signoff labels such mixed runs "schematic". Each row is judged at tt, ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 105 C, low R and C) unless its limit names one corner. The datasheet (doc/datasheet.md) gives the same figures for a chip team, with the trim procedure and plots.
 
 | Row | Limit | Worst, corner | Status |
 |---|---|---|---|
@@ -88,9 +88,9 @@ Each drawn leaf passes DRC (Magic and the kit's KLayout deck), LVS and its own r
 
 The model (coqlo/model.py) builds the period as T = 2(t1 + tau + tr) with t1 = C (VREF06 + offset(I) - restart) / I and offset(I) = offset0 + k C / I, because a slower ramp trips the comparator later. The current per code comes from the current generator at DC, every code at 27 C and 1.8 V and every ninth code elsewhere. C, the comparator's offset and delay and the pulse come from a block run of the ramp, comparator and shaper charged by the current generator, at codes 2, 32 and 61 at -40, 27 and 105 C, and at the trimmed code at 1.62 and 1.98 V. Its trimmed code is the one the logic's own rule picks (33 at tt, 61 at ss, 2 at ff). There its frequency agrees with a whole-core run within 0.025% (model_agreement), and it agrees within 0.048% with separate osc-bench runs at points that no term was fitted on: code 63, the lowest code that oscillates in the osc window, and the trimmed code less 8 at -40 and 105 C (model_unfitted, limit 0.3%). Thirty seeded runs give the charging current's sigma (0.55% to 0.57%), each string step's own sigma (0.002% of the current) and the delay's sigma (8.2 to 8.5 ns). Over 1000 draws of all three per corner and reference offset, the sweep prints the share of dies that trim within 0.75%, at the sign-off corners and at the four extremes. These figures come from the model bench of the CI run of commit 37a67c3, and coqlo/params holds the parameters of that run, with those of the four extremes from the same bench run through crossings/coqlo_crossings.toml on the same circuits.
 
-The charging current's sigma at mid-code is 0.56% with the core extracted (igen, 30 seeds, tt, same run), and the MOS corner moves the frequency by 0.24% at most at one R and C (osc bench at codes 0 and 63 at the four extremes, core extracted). Over 1.62 to 1.98 V the trimmed frequency moves by at most 0.06% at tt, 0.19% at ff and 0.20% at ss (drift bench, supply_span_pct). The whole run took 20 minutes 50 seconds on 8 cores and 146 CPU-minutes (user and system time of `.ci/run` and everything it started, from /usr/bin/time), against the aim of 30 minutes and 200 CPU-minutes.
+The charging current's sigma at mid-code is 0.56% with the core extracted (igen, 30 seeds, tt, same run), and the MOS corner moves the frequency by 0.29% at most at one R and C (osc bench at codes 0 and 63 at the four extremes, core extracted, tree of commit 794d324 outside CI). Over 1.62 to 1.98 V the trimmed frequency moves by at most 0.06% at tt, 0.19% at ff and 0.20% at ss (drift bench, supply_span_pct). The whole run took 20 minutes 50 seconds on 8 cores and 146 CPU-minutes (user and system time of `.ci/run` and everything it started, from /usr/bin/time), against the aim of 30 minutes and 200 CPU-minutes.
 
-That run printed no jitter figure, because ngspice runs no noise analysis under KLU, the solver that the sign-off's options choose. The jitter deck now sets the sparse solver for itself, and `signoff sim signoff/coqlo.toml jitter` on 37a67c3 with that deck gives 146.4 ppm at tt and 148.6 ppm at ss and ff.
+That run printed no jitter figure, because ngspice runs no noise analysis under KLU, the solver that the sign-off's options choose. The jitter deck now sets the sparse solver for itself. The CI run of commit 794d324, which changed only that deck, the documents and the model's parameters, gives 146.4 ppm at tt and 148.6 ppm at ss and ff, and every other figure of the table unchanged (SIGNOFF PASS, exit 0, 22 minutes 5 seconds and 154 CPU-minutes).
 
 signoff/pending lists every part that is not built yet and every figure that is not met, with its reason.
 

@@ -36,20 +36,20 @@ Every block works at every crossing, and every row that these benches print is m
 
 ## Trim at the extremes of MOS against passives
 
-The last four crossings are the frequency's own extremes at the trim's temperature and supply. There the trim bench runs the logic's search in d_cosim against the whole macro, with the reference at -2.5% and +2.5%, and reads the frequency at the held code (the trim bench through crossings/coqlo_crossings.toml, as `make crossings` runs it, core extracted, tree of commit 852722b, 2026-12-25).
+The last four crossings are the frequency's own extremes at the trim's temperature and supply. There the trim bench runs the logic's search in d_cosim against the whole macro, with the reference at -2.5% and +2.5%, and reads the frequency at the held code (the trim bench through crossings/coqlo_crossings.toml, core extracted, tree of commit 794d324, 2026-12-25, after the comparator, shaper and select-buffer changes).
 
 | Extreme | Reference | Held code | Frequency | Error | Codes spare |
 |---|---|---|---|---|---|
-| ss_high_27 | -2.5% | 61 | 100.21 kHz | +0.21% | 2 at the top |
-| ss_high_27 | +2.5% | 62 | 100.30 kHz | +0.30% | 1 at the top |
-| ff_high_27 | -2.5% | 61 | 100.12 kHz | +0.12% | 2 at the top |
-| ff_high_27 | +2.5% | 62 | 100.17 kHz | +0.17% | 1 at the top |
-| ss_low_27 | -2.5% | 1 | 99.749 kHz | -0.25% | 1 at the bottom |
-| ss_low_27 | +2.5% | 2 | 99.794 kHz | -0.21% | 2 at the bottom |
-| ff_low_27 | -2.5% | 2 | 100.33 kHz | +0.33% | 2 at the bottom |
-| ff_low_27 | +2.5% | 3 | 100.34 kHz | +0.34% | 3 at the bottom |
+| ss_high_27 | -2.5% | 61 | 100.10 kHz | +0.10% | 2 at the top |
+| ss_high_27 | +2.5% | 62 | 100.19 kHz | +0.19% | 1 at the top |
+| ff_high_27 | -2.5% | 61 | 99.983 kHz | -0.02% | 2 at the top |
+| ff_high_27 | +2.5% | 62 | 100.04 kHz | +0.04% | 1 at the top |
+| ss_low_27 | -2.5% | 1 | 99.647 kHz | -0.35% | 1 at the bottom |
+| ss_low_27 | +2.5% | 2 | 99.696 kHz | -0.30% | 2 at the bottom |
+| ff_low_27 | -2.5% | 2 | 100.19 kHz | +0.19% | 2 at the bottom |
+| ff_low_27 | +2.5% | 3 | 100.20 kHz | +0.20% | 3 at the bottom |
 
-Every extreme trims within 0.75% and keeps at least one code at the end of the range that it approaches. The same trims with the string's earlier 0.88% step (tree of commit a632768) held codes 60 and 61 at the top and 2 and 3 at the bottom, so the smaller step took about half a code from each end. Before the string's segments were widened, ss devices with low R and C held codes 0 and 1, and ff devices with high R and C held codes 62 and 63, because the kit moves the poly resistor's width with the MOS corner (see the design review). The MOS corner now moves the frequency by 0.24% at most at one R and C (osc bench at codes 0 and 63 on the extracted core, tree of commit cdf92d1).
+Every extreme trims within 0.75% and keeps at least one code at the end of the range that it approaches. On the tree of commit 852722b, before those changes, the same trims held the same codes within 0.34%. The same trims with the string's earlier 0.88% step (tree of commit a632768) held codes 60 and 61 at the top and 2 and 3 at the bottom, so the smaller step took about half a code from each end. Before the string's segments were widened, ss devices with low R and C held codes 0 and 1, and ff devices with high R and C held codes 62 and 63, because the kit moves the poly resistor's width with the MOS corner (see the design review). The MOS corner now moves the frequency by 0.29% at most at one R and C: -0.13% at code 63 with high R and C, and -0.29% and -0.14% at codes 0 and 63 with low R and C (osc bench on the extracted core, tree of commit 794d324; code 0 with high R and C gives no second rising edge in the osc window). It was 0.24% on the tree of commit cdf92d1.
 
 ## The case that failed before the shaper change
 

@@ -72,7 +72,7 @@ The frequency for every code at each corner is printed by `python -m coqlo.model
 
 ### Production spread
 
-At one R and C, the MOS corner moves the frequency by 0.24% at most, so the ends of the trim range are set by the kit's R and C corners and the reference. At the four extremes of MOS against R and C at 27 C and 1.8 V (ss and ff devices, each with high and with low R and C) the trim bench holds codes 1 to 62 with the reference at either sign, each within 0.34% and with at least one code to spare at the end it approaches (doc/crossings.md, trim bench on the extracted core, tree of commit 852722b). Those runs came before the changes to the shaper, the comparator and the string's select buffers in 37a67c3, which moved the frequency at code 32 by -0.08%, and were not repeated.
+At one R and C, the MOS corner moves the frequency by 0.29% at most (osc bench at codes 0 and 63, core extracted, tree of commit 794d324), so the ends of the trim range are set by the kit's R and C corners and the reference. At the four extremes of MOS against R and C at 27 C and 1.8 V (ss and ff devices, each with high and with low R and C) the trim bench holds codes 1 to 62 with the reference at either sign, each within 0.36% and with at least one code to spare at the end it approaches (doc/crossings.md, trim bench on the extracted core, tree of commit 794d324, outside CI).
 
 ![Frequency against code](codes.png)
 
@@ -141,7 +141,7 @@ The first full output period ends within 21.6 us of EN rising, at the code neare
 
 ## Jitter
 
-The cycle jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter bench integrates the .noise of the comparator and of the current generator over the ramp and refers it to time through the ramp's slope. The estimate is 146 ppm rms at tt and 149 ppm at ss and ff (`signoff sim signoff/coqlo.toml jitter` on 37a67c3 with the deck on ngspice's sparse solver, since the CI run of 37a67c3 ran it under KLU, which has no noise analysis), against a stretch aim of 50 ppm. The charging current's noise on 4.7 pC per ramp dominates.
+The cycle jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter bench integrates the .noise of the comparator and of the current generator over the ramp and refers it to time through the ramp's slope. The estimate is 146 ppm rms at tt and 149 ppm at ss and ff (CI run of 794d324, with the deck on ngspice's sparse solver, because KLU has no noise analysis), against a stretch aim of 50 ppm. The charging current's noise on 4.7 pC per ramp dominates.
 
 ## Comparison
 
