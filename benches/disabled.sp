@@ -101,5 +101,9 @@ let div_na = 1e9 * v.xmetered.vdiv#branch
 print bias_na ota_na rdac_na mirror_na ramp_na comp_na shaper_na div_na
 let unaccounted_na = idd_disabled_na - (bias_na + ota_na + rdac_na + mirror_na + ramp_na + comp_na + shaper_na + div_na)
 print unaccounted_na
+* the copy must follow coqlo_core and coqlo_igen, or the breakdown means nothing
+if abs(unaccounted_na) gt 0.01 + 0.001 * abs(idd_disabled_na)
+  echo "Error: the metered copy differs from the macro by $&unaccounted_na nA"
+end
 .endc
 .end

@@ -28,8 +28,8 @@ tran 1n $&stop 0 5n
 let half = v(vdd)[0] / 2
 
 * whole periods after two to settle
-* Each measure is cleared first, so that a missed edge stops the run instead
-* of keeping the value of the pass before.
+* Each measure is cleared first, so that a missed edge fails the run on its
+* error line instead of keeping the value of the pass before.
 let last = 3 + periods
 let rise3 = -1
 let rise_end = -1
