@@ -90,7 +90,7 @@ The model (coqlo/model.py) builds the period as T = 2(t1 + tau + tr) with t1 = C
 
 The charging current's sigma at mid-code is 0.56% with the core extracted (igen, 30 seeds, tt, same run), and the MOS corner moves the frequency by 0.29% at most at one R and C (osc bench at codes 0 and 63 at the four extremes, core extracted, tree of commit 794d324 outside CI). Over 1.62 to 1.98 V the trimmed frequency moves by at most 0.06% at tt, 0.19% at ff and 0.20% at ss (drift bench, supply_span_pct). The whole run took 20 minutes 50 seconds on 8 cores and 146 CPU-minutes (user and system time of `.ci/run` and everything it started, from /usr/bin/time), against the aim of 30 minutes and 200 CPU-minutes.
 
-That run printed no jitter figure, because ngspice runs no noise analysis under KLU, the solver that the sign-off's options choose. The jitter deck now sets the sparse solver for itself. The CI run of commit 794d324, which changed only that deck, the documents and the model's parameters, gives 146.4 ppm at tt and 148.6 ppm at ss and ff, and every other figure of the table unchanged (SIGNOFF PASS, exit 0, 22 minutes 5 seconds and 154 CPU-minutes).
+That run printed no jitter figure, because ngspice runs no noise analysis under KLU, the solver that the sign-off's options choose. The jitter deck now sets the sparse solver for itself. The CI run of commit 794d324, which changed only that deck, the documents and the model's parameters, gives 146.4 ppm at tt and 148.6 ppm at ss and ff, and every other figure of the table unchanged (SIGNOFF PASS, exit 0, 22 minutes 5 seconds and 154 CPU-minutes). A third run, of a2d1b43, gave the same figures in 35 minutes 30 seconds and 254 CPU-minutes, so the run time depends on the machine's load as much as on the decks (see signoff/pending).
 
 signoff/pending lists every part that is not built yet and every figure that is not met, with its reason.
 

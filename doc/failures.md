@@ -240,3 +240,19 @@ Seen: with KLU as the sign-off's solver, the jitter bench printed no figure at a
 Cause: ngspice runs .noise only with its default sparse solver.
 
 Fix: the jitter deck sets `.option sparse` for itself. The disabled deck does the same, because with KLU its operating point at tt did not converge.
+
+## Comparator tail in triode at low supply
+
+Seen: at ss, -40 C and 1.57 V the comparator's tail cascode (XMT3, XMT4) had 22 to 54 mV less VDS than its VDSAT at the decision instant, with the reference at -2.5% and +2.5% (headroom deck, schematic).
+
+Cause: the PMOS pair's gates sit near 0.6 V, so the pair holds the tail at VREF06 plus its own VSG and leaves about 198 mV between VDD and the tail. A current source and a cascode in saturation need about 250 mV there, and no bias or size of the cascode changes the sum of their margins.
+
+Fix: the tail has no cascode. The smallest margin of the comparator, the mirror and the OTA is now +108 mV at ss, -40 C and 1.57 V, with the offset, the delay and the frequency unchanged.
+
+## Leakage of short PMOS with EN low
+
+Seen: with EN low the macro drew 3.82 uA at ff, 105 C and 1.98 V (disabled deck, core extracted).
+
+Cause: PMOS that sit off with all of VDD across them were drawn at 0.15 um, where the kit's pfet_01v8 leaks about 107 nA/um at ff and 105 C. Most of it was the string's static select buffers, and 0.9 uA was the shaper's low-Vt threshold device, turned off by the parked hold node.
+
+Fix: those PMOS are 0.25 um long (0.01 nA/um), and the threshold device takes its supply through a switch that EN opens. The macro now draws 82.8 nA at ff with EN low.
