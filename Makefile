@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 
 LEAVES := $(sort coqlo_rdac $(basename $(notdir $(wildcard xschem/*.sch))))
-# the drawn core, laid out by layout/coqlo_core.tcl
+# the drawn leaves, each laid out by its own script in layout/
 DRAWN := coqlo_ota coqlo_rdac coqlo_mirror coqlo_comp
 NETLISTS := $(LEAVES:%=cells/%.spice)
 

@@ -1,13 +1,14 @@
 * Coqlo testbench fixtures: reference pins, code pins and the output load
 
 * Reference of the chip. The ideal 1.2 V source is offset by err percent.
-* VREF12 comes through 2 kOhm, and VREF06 from a 2 x 50 kOhm divider on the
-* ideal side, so the divider's current does not move the offset.
-.subckt bench_ref VREF12 VREF06 params: err=0
+* VREF12 comes through r12 (2 kOhm), and VREF06 from a divider on the ideal
+* side with r06 (25 kOhm) Thevenin, so the divider's current does not move
+* the offset.
+.subckt bench_ref VREF12 VREF06 params: err=0 r12=2k r06=25k
 Vref top 0 {1.2*(1+err/100)}
-Rsrc12 top VREF12 2k
-Rtop top VREF06 50k
-Rbot VREF06 0 50k
+Rsrc12 top VREF12 {r12}
+Rtop top VREF06 {2*r06}
+Rbot VREF06 0 {2*r06}
 .ends
 
 * Static code pins as the trim logic's decoders would drive them

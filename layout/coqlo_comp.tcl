@@ -1,12 +1,13 @@
-# coqlo_comp: tail row, input pair in its own well, NMOS load, second stage and blanking
+# coqlo_comp: tail row, input pair in its own well, NMOS load, second stage, blanking and input filter
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc coqlo_comp.tcl
 # Writes coqlo_comp.mag and coqlo_comp.gds into the working folder.
 
 source [file join [file dirname [file normalize [info script]]] paint.tcl]
 
 # Coordinates in draw_coqlo_comp are taken about the centre of the pair. The
-# helpers below add this offset, which puts the cell's lower left corner on (0, 0).
-set comp_origin {43.7 16.1}
+# helpers below add this offset, which puts the cell's lower left corner (the
+# input filter's tap row) on (0, 0).
+set comp_origin {43.7 47.6}
 
 proc comp_paint {layer x1 y1 x2 y2} {
     lassign $::comp_origin ox oy
@@ -19,6 +20,14 @@ proc comp_pin {name layer x1 y1 x2 y2 index} {
     lassign $::comp_origin ox oy
     pin $name $layer {*}[lmap v [list [expr {$x1 + $ox}] [expr {$y1 + $oy}] \
         [expr {$x2 + $ox}] [expr {$y2 + $oy}]] {format %.3f $v}] $index
+}
+
+# A generator device with its lower left corner at (x, y); returns its
+# outline in the same coordinates.
+proc comp_place {type name x y args} {
+    lassign $::comp_origin ox oy
+    lassign [place $type $name [format %.3f [expr {$x + $ox}]] [format %.3f [expr {$y + $oy}]] {*}$args] x1 y1 x2 y2
+    return [list [expr {$x1 - $ox}] [expr {$y1 - $oy}] [expr {$x2 - $ox}] [expr {$y2 - $oy}]]
 }
 
 # horizontal and vertical wires by their centre line
@@ -116,7 +125,8 @@ proc draw_coqlo_comp {} {
     # Input pair, one row of 10 units of W=10 L=3.5: dummy, ABBA ABBA, dummy.
     # Drains face outwards from the centre, so each side has two units of
     # either orientation. MP1 (A) takes its gates from the top to INP, MP2 (B)
-    # from the bottom to INN, and the two buses are mirror images of equal length.
+    # from the bottom to inn_f behind the input filter. Both buses reach past
+    # the outer A units, and only INP's goes on to the edge.
     # The halves stand apart by 0.2 um for a well tap at the centre.
     set pattern {D A B B A A B B A D}
     set pitch 5.0
@@ -157,7 +167,7 @@ proc draw_coqlo_comp {} {
     comp_h metal2 2.5 -$reach $reach
     comp_h metal2 -2.5 [expr {$pitch - $reach}] [expr {$reach - $pitch}]
     comp_h metal2 $inp_y $left 17.8
-    comp_h metal2 $inn_y $left 17.8
+    comp_h metal2 $inn_y -17.8 17.8
 
     # taps of the pair's well, on the tail bus
     foreach x {-25.29 0 25.29} {
@@ -332,6 +342,85 @@ proc draw_coqlo_comp {} {
     comp_via via1 $xe $en_y
     comp_h metal2 $en_y $left $xe
 
+    # Input filter in a band below the VSS strap: Riso as 40 stripes of 25 um
+    # in one row, joined at alternate ends, under Cint1 and Cint2 side by side.
+    # The caps hang from the strap's lower edge, which leaves their capm 1.6 um
+    # below the lowest metal3 above (capm.11 asks 1.34).
+    set cap_left -42.6
+    set cap_top $vss_y
+    set cap_height 30.4
+    set cap_bottom [expr {$cap_top - $cap_height}]
+    set tap_y [expr {$cap_bottom - 1.1}]
+    set c1_right [lindex [comp_place cap_mim_m3_1 comp_cint1 $cap_left $cap_bottom w 30 l 30] 2]
+    set cap_right [lindex [comp_place cap_mim_m3_1 comp_cint2 $c1_right $cap_bottom w 30 l 30] 2]
+
+    # Stripes centred under the pair of caps. The generator's outline is the
+    # poly, 0.35 wide; each end contact carries a metal1 pad 0.25 wide, and
+    # a via 1.08 from the stripe's end sits in the middle of that pad.
+    set stripes 40
+    set stripe_pitch 1.5
+    set stripe_bottom [expr {$cap_bottom + 0.62}]
+    set first [expr {($cap_left + $cap_right) / 2.0 - ($stripes - 1) / 2.0 * $stripe_pitch}]
+    set xs {}
+    for {set k 0} {$k < $stripes} {incr k} {
+        set x [expr {$first + $k * $stripe_pitch}]
+        set stripe_top [lindex [comp_place res_high_po_0p35 comp_riso_$k [expr {$x - 0.175}] $stripe_bottom l 25 guard 0] 3]
+        lappend xs $x
+    }
+    set low [expr {$stripe_bottom + 1.08}]
+    set high [expr {$stripe_top - 1.08}]
+
+    # Series joins in metal1 across the end pads, bottom after an even stripe
+    # and top after an odd one, so both ends of the string are on top.
+    for {set k 0} {$k < $stripes - 1} {incr k} {
+        set x1 [expr {[lindex $xs $k] - 0.125}]
+        set x2 [expr {[lindex $xs [expr {$k + 1}]] + 0.125}]
+        comp_h metal1 [expr {$k % 2 ? $high : $low}] $x1 $x2 0.16
+    }
+
+    # INN in from the left edge to the first stripe
+    set inn_x [lindex $xs 0]
+    comp_via via1 $inn_x $high
+    comp_h metal2 $high $left $inn_x
+
+    # inn_f: last stripe out past Cint2, then metal4 to both top plates and
+    # up to MP2's gate bus. The generator brings each bottom plate up to
+    # metal4 along the cap's right edge, so the plates are joined by a bar
+    # above the caps rather than across them.
+    set end_x [lindex $xs end]
+    set riser_x [expr {$cap_right + 0.9}]
+    set drop_x 17.0
+    set plates_y [expr {$cap_top + 0.55}]
+    comp_via via1 $end_x $high
+    comp_h metal2 $high $end_x $riser_x
+    comp_v metal4 $riser_x $high $plates_y
+    comp_h metal4 $plates_y [expr {($cap_left + $c1_right) / 2.0 - 0.25}] [expr {$riser_x + 0.2}] 0.25
+    foreach x [list [expr {($cap_left + $c1_right) / 2.0}] [expr {($c1_right + $cap_right) / 2.0}]] {
+        comp_v metal4 $x [expr {$cap_top - 0.6}] $plates_y 0.25
+    }
+    comp_v metal4 $drop_x $plates_y $inn_y
+
+    # metal2 to metal4, with enough metal3 for its minimum area (met3.6)
+    foreach {x y} [list $riser_x $high $drop_x $inn_y] {
+        comp_via via2 $x $y
+        comp_v metal3 $x [expr {$y - 0.35}] [expr {$y + 0.35}]
+        comp_via via3 $x $y
+    }
+
+    # substrate tap round the stripes, joined to the VSS strap at both sides
+    set ring_right [expr {$riser_x + 1.0}]
+    comp_tap psub [expr {$left + 0.3}] $tap_y $ring_right [expr {$tap_y + 0.5}]
+    foreach x [list [expr {$left + 0.3}] [expr {$ring_right - 0.5}]] {
+        comp_tap psub $x $tap_y [expr {$x + 0.5}] [expr {$vss_y + 0.5}]
+    }
+
+    # bottom plates down to the tap row
+    set tap_mid [expr {$tap_y + 0.25}]
+    comp_paint metal3 $cap_left [expr {$tap_mid - 0.2}] $cap_right $cap_bottom
+    foreach k {1 3 5 7} {
+        comp_stack [expr {$cap_left + $k * ($cap_right - $cap_left) / 8.0}] $tap_mid
+    }
+
     # ports
     comp_pin VDD metal1 [expr {$left + 0.3}] [expr {$vdd_y + 0.075}] [expr {$left + 2.3}] [expr {$vdd_y + 0.425}] 0
     comp_pin VSS metal1 [expr {$left + 0.3}] [expr {$vss_y + 0.075}] [expr {$left + 2.3}] [expr {$vss_y + 0.425}] 1
@@ -339,7 +428,7 @@ proc draw_coqlo_comp {} {
     comp_pin VBP metal2 $left [expr {$vbp_y - 0.2}] [expr {$left + 0.5}] [expr {$vbp_y + 0.2}] 3
     comp_pin VBPC metal2 [expr {$right - 0.5}] [expr {$vbpc_y - 0.2}] $right [expr {$vbpc_y + 0.2}] 4
     comp_pin INP metal2 $left [expr {$inp_y - 0.2}] [expr {$left + 0.5}] [expr {$inp_y + 0.2}] 5
-    comp_pin INN metal2 $left [expr {$inn_y - 0.2}] [expr {$left + 0.5}] [expr {$inn_y + 0.2}] 6
+    comp_pin INN metal2 $left [expr {$high - 0.2}] [expr {$left + 0.5}] [expr {$high + 0.2}] 6
     comp_pin OUT metal2 [expr {$right - 0.5}] -14.7 $right -14.3 7
 }
 

@@ -10,6 +10,13 @@ T {The tail runs at about 6 uA. The pair's channel couples the ramp's 0.6 V step
 the tail, and the tail must recharge it while the ramp is held, or the next ramp
 starts fast. At 2 uA that took longer than any hold we could keep flat.} 400 -140 0 0 0.2 0.2 {}
 T {second stage} 1360 -180 0 0 0.3 0.3 {}
+T {input filter} -760 380 0 0 0.3 0.3 {}
+T {At each discharge the ramp drags the tail down by 0.4 V, and MP2's gate
+area couples that onto INN. Riso and Cint (RC about 4 us with MP2's gate)
+hold the kick inside the cell: 0.3 mV on VREF06 against 40 mV without them,
+osc deck at tt with the bench's 25 kOhm source. No DC flows in Riso, so the
+threshold keeps its value; the ripple left at the decision moves the
+frequency by under 0.2% at every corner, which the trim takes out.} -760 420 0 0 0.2 0.2 {}
 T {MN3 runs at the current density of MN1 (a third of its W/L for a third of its
 current), so it trips where the first stage balances. A low-Vt 2/1 device
 tripped 0.26 V lower and left 3.5 mV of offset at ff, 105 C.} 1360 -140 0 0 0.2 0.2 {}
@@ -64,7 +71,25 @@ N 900 580 900 650 {lab=x}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 460 0 0 {name=MP2 model=pfet_01v8_lvt spiceprefix=X W=40 L=3.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {matches MP1} 530 452 0 0 0.2 0.2 {}
-N 200 460 380 460 {lab=INN}
+N 200 460 260 460 {lab=INN}
+C {sky130_fd_pr/res_high_po_0p35.sym} 260 430 0 0 {name=Riso model=res_high_po_0p35 spiceprefix=X L=1000 mult=1}
+T {1 MOhm, drawn as 40 stripes
+of 25 um in series} 20 485 0 0 0.15 0.15 {}
+N 220 430 240 430 {lab=VSS}
+C {lab_pin.sym} 220 430 0 0 {name=l40 lab=VSS}
+N 260 400 320 400 {lab=inn_f}
+N 320 400 320 460 {lab=inn_f}
+N 320 460 380 460 {lab=inn_f}
+C {lab_wire.sym} 290 400 0 0 {name=l41 lab=inn_f}
+N 320 460 320 500 {lab=inn_f}
+N 320 500 360 500 {lab=inn_f}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 530 0 0 {name=Cint1 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 530 0 0 {name=Cint2 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+T {2 x 1.8 pF, the largest
+MIM the kit draws} 440 505 0 0 0.15 0.15 {}
+N 320 560 360 560 {lab=VSS}
+N 320 560 320 590 {lab=VSS}
+C {lab_pin.sym} 320 590 0 0 {name=l42 lab=VSS}
 N 420 460 460 460 {lab=tail}
 C {lab_pin.sym} 460 460 0 1 {name=l11 lab=tail}
 N 420 490 420 560 {lab=d2}

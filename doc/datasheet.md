@@ -17,8 +17,8 @@ The IP is two blocks placed side by side: the analog macro coqlo_osc and the tri
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VREF12 | input | 1.2 V from the chip's reference. It drives gates in the bias and the OTA, and the sources of two 1/0.5 um PMOS switches, one that presets the OTA's output while EN is low and one that ties Ron's gate to it while EN is high |
-| VREF06 | input | 0.6 V tap of the same reference. It drives the OTA's input gates, the comparator's reference input and a 30 x 30 um MIM capacitor to VSS, and it takes a kick at every discharge (54.9 mV peak to peak from a 25 kOhm source at tt, design review finding P6, not yet mended) |
+| VREF12 | input | 1.2 V from the chip's reference. It drives gates in the bias and the OTA, and the sources of two 1/0.5 um PMOS switches, one that presets the OTA's output while EN is low and one that ties Ron's gate to it while EN is high. It loads its source with 0.07 pF at 10 kHz. Its kick stays under 0.04 mV from 2, 25 or 125 kOhm at every corner, which is the simulator's own resolution there |
+| VREF06 | input | 0.6 V tap of the same reference. It drives the OTA's input gates and a 30 x 30 um MIM to VSS, and through 1 MOhm of poly the comparator's reference input with its own 3.6 pF of MIM. It carries gates and MIM only, no diffusion, and loads its source with 7.5 pF at 10 kHz and 4.2 pF at 1 MHz (tt). Each discharge kicks it by 0.27 mV peak to peak from a 25 kOhm source and by 0.41 mV from 125 kOhm at tt, and by at most 0.36 and 0.53 mV at ff |
 | EN | input | high to run; low turns the bias off, holds the ramp empty and resets the divider |
 | CLK_OUT | output | 100 kHz, 50% duty, rail to rail |
 | CLK_TRIM | input | 16 MHz during trim, stopped otherwise |
@@ -37,11 +37,13 @@ The logic drives the macro's one-hot tap selects SEL_C[7:0] and SEL_F[7:0] (code
 | VDD | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -40 | 27 | 105 | C |
 | VREF12, VREF06 error (together) | -2.5 | 0 | +2.5 | % |
-| VREF12 source impedance | | 2 | | kOhm |
+| VREF12 source impedance | | 2 | 125 | kOhm |
+| VREF06 source impedance | | 25 | 125 | kOhm |
+| VREF06 settled before EN | 30 | | | us |
 | CLK_TRIM during trim | | 16 | | MHz |
 | CLK_OUT load | | 50 fF and one sky130_fd_sc_hd__buf_2 | | |
 
-The benches feed the references from one ideal 1.2 V source offset by the error, VREF12 through 2 kOhm and VREF06 from a 2 x 50 kOhm divider.
+The benches feed the references from one ideal 1.2 V source offset by the error, VREF12 through 2 kOhm and VREF06 from a 2 x 50 kOhm divider. The comparator sees VREF06 through its input filter, whose time constant is about 4 us, so the pin must be settled 30 us before EN for the first periods to hold their 0.1%. The kick figures above come from the osc deck with the core extracted (pins saved, peak to peak over four settled periods at code 32) and its source impedances set by `--at ref06_ohms=... --at ref12_ohms=...` in sim/coqlo_sim.toml, and the loads from the pins deck (benches/pins.sp), both on the working tree of this change.
 
 ## Trim procedure
 

@@ -256,3 +256,11 @@ Seen: with EN low the macro drew 3.82 uA at ff, 105 C and 1.98 V (disabled deck,
 Cause: PMOS that sit off with all of VDD across them were drawn at 0.15 um, where the kit's pfet_01v8 leaks about 107 nA/um at ff and 105 C. Most of it was the string's static select buffers, and 0.9 uA was the shaper's low-Vt threshold device, turned off by the parked hold node.
 
 Fix: those PMOS are 0.25 um long (0.01 nA/um), and the threshold device takes its supply through a switch that EN opens. The macro now draws 82.8 nA at ff with EN low.
+
+## Discharge kick on VREF06
+
+Seen: at every discharge the VREF06 pin fell by about 40 mV within 5 ns and rang back over about 0.5 us, 40.0 mV peak to peak on the schematic and 54.9 mV with the core extracted, from the bench's 25 kOhm source at tt (osc deck with the pins saved).
+
+Cause: when the ramp drops 0.6 V, MP1 follows it as a source follower before the first stage can turn, so the shared tail falls by 0.42 V for about 120 ns. MP2's gate area, whose body is the tail, couples that step straight onto INN, which was the pin. VREF12 moved 0.42 mV only through the OTA, whose input sat on the same pin.
+
+Fix: the comparator takes INN through 1 MOhm of res_high_po to its own node with 3.6 pF of MIM. The kick stays on that node, and the pin sees it through the resistor only. A 1 MOhm resistor in front of the whole VREF06 net, with the OTA's input and Cref behind it, left 0.85 mV on the pin and VREF12's kick as it was, so the filter sits in the comparator. The resistor's noise adds kT/C at the comparator's input, which raises the jitter estimate by 3% to 5% (151.9 to 156.5 ppm against 146.4 to 148.6 ppm, core extracted).
