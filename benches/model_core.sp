@@ -2,8 +2,9 @@ Coqlo model core run: first discharge pulse after enable and a settled cycle at 
 .include ../spice/coqlo_osc.spice
 .include fixtures.spice
 .param vref_err=0 code=32
-* long enough for three ramps at the slowest code; a run may ask for less
-.csparam stop_us=40
+* long enough for seven ramps at the slowest code; a run may ask for less
+.csparam stop_us=80
+.csparam cycle=7
 
 Vsupply vdd 0 {vdd}
 Vload vdd_load 0 {vdd}
@@ -19,16 +20,18 @@ Xload vdd_load 0 clk_out clk_buf bench_load
 save v(vdd) v(xosc.xcore.dis)
 
 * Enable as in the osc bench, so the first pulse gives the start-up. The
-* cycle that follows it is still about 3 ns long from the bias settling
-* (tt), so the one after that is measured.
+* comparator's input filter takes the step of its tail at enable and lets
+* it go with a 4 us time constant, which leaves the second cycle 0.13% long
+* at ss, so the sixth cycle after the first pulse is measured.
 let stop = stop_us * 1e-6
 tran 1n $&stop 0 5n
 let half = v(vdd)[0] / 2
+let before = cycle - 1
 meas tran rise1 when v(xosc.xcore.dis)=$&half rise=1
-meas tran rise2 when v(xosc.xcore.dis)=$&half rise=2
-meas tran rise3 when v(xosc.xcore.dis)=$&half rise=3
+meas tran rise_before when v(xosc.xcore.dis)=$&half rise=$&before
+meas tran rise_last when v(xosc.xcore.dis)=$&half rise=$&cycle
 let first_ns = rise1 * 1e9
-let cycle_ns = (rise3 - rise2) * 1e9
+let cycle_ns = (rise_last - rise_before) * 1e9
 print first_ns cycle_ns
 .endc
 .end

@@ -39,6 +39,9 @@ SEEDS = 30
 WORKERS = 3
 # enable at 1 us and the bias's start, before the first ramp of a core run
 STARTUP_US = 9.0
+# The core run's cycle that ends at this discharge pulse is compared with the
+# model. The comparator's input filter settles for about five cycles after enable.
+CORE_CYCLE = 7
 
 # osc runs at points no term was fitted on
 UNFITTED_STEP = 8
@@ -300,7 +303,8 @@ class Bench:
 
     def core(self, code, stop_us):
         """Time of the first pulse after enable, and a settled cycle, at 27 C and 1.8 V."""
-        log = self._run(self.core_deck, f"core_{code}", REFERENCE, {"code": code}, {"stop_us": f"{stop_us:.1f}"})
+        log = self._run(self.core_deck, f"core_{code}", REFERENCE, {"code": code},
+                        {"stop_us": f"{stop_us:.1f}", "cycle": CORE_CYCLE})
         return figure(log, "first_ns"), figure(log, "cycle_ns")
 
     def osc(self, name, point, code, stop_us):
@@ -387,7 +391,7 @@ def measure(bench):
 
         # the transistors at the trimmed code, and the start-up that places the osc runs' edges;
         # the other supplies serve the sweep's drift at the trimmed code, so one code does
-        stop = STARTUP_US + 1 + (first_pulse_ns(centre, code) + 2 * half_period_ns(centre, code)) / 1e3
+        stop = STARTUP_US + 1 + (first_pulse_ns(centre, code) + (CORE_CYCLE - 1) * half_period_ns(centre, code)) / 1e3
         core = pool.submit(bench.core, code, stop)
         limit = {"cap_limit_pf": f"{1.1 * centre.cap_pf:.2f}"}
         single = {"first_code": code, "second_code": -1, "third_code": -1} | limit

@@ -60,29 +60,31 @@ The figures below come from the whole sign-off run that `.ci/run` made on a clea
 
 | Row | Limit | Worst, corner | Status |
 |---|---|---|---|
-| Mid-code frequency (main_typical) | 95 to 105 kHz at tt | 98.82 kHz | met |
-| Duty cycle at mid-code (main_corners) | 49 to 51% | 49.999% (ss) | met |
-| Trimmed frequency error, reference at -2.5% and +2.5% (trim_freq) | within 0.75% | +0.20% (ff, +2.5%), codes 2 to 62 | met |
-| Drift at the trimmed code, highest (drift_high) | at most 2.5% | +0.43% (ff, 105 C, 1.62 V) | met |
-| Drift at the trimmed code, lowest (drift_low) | at least -2.5% | -0.32% (ss, -40 C, 1.62 V) | met |
+| Mid-code frequency (main_typical) | 95 to 105 kHz at tt | 98.87 kHz | met |
+| Duty cycle at mid-code (main_corners) | 49 to 51% | 50.003% (ff) | met |
+| Trimmed frequency error, reference at -2.5% and +2.5% (trim_freq) | within 0.75% | +0.39% (ff, +2.5%), codes 2 to 62 | met |
+| Drift at the trimmed code, highest (drift_high) | at most 2.5% | +0.44% (ff) | met |
+| Drift at the trimmed code, lowest (drift_low) | at least -2.5% | -0.31% (ss) | met |
 | DAC step, smallest and largest (dac_step_min, dac_step_max) | 0.25% to 0.9% | 0.858% (ff), 0.874% (ss) | met |
 | DAC step over 30 seeds at each corner (dac_step_min_mc, dac_step_max_mc) | 0.25% to 0.9% | 0.853% (ff), 0.886% (ss) | met |
 | DAC range above and below mid-code (dac_range_up, dac_range_down) | at least 15% | +30.6%, -24.1% (ff) | met |
-| Comparator offset sigma, 30 samples (comp_offset) | at most 2 mV | 1.23 mV (tt) | met |
+| Comparator offset sigma, 30 samples (comp_offset) | at most 2 mV | 1.10 mV (tt) | met |
 | Charging-current drift, worst of 30 samples (igen_drift_high, igen_drift_low) | within 2% | +0.48%, -0.83% (tt) | met |
 | Supply current (supply_current) | at most 15 uA at tt | 11.35 uA, of which 3.8 nA is the trim logic's leakage | met |
 | Supply current with EN low (disabled_current, the IP's own row) | at most 100 nA | 82.8 nA (ff) | met |
-| First full period after EN (first_period) | at most 25 us | 21.56 us (ss) | met |
+| First full period after EN (first_period) | at most 25 us | 21.72 us (ss) | met |
 | Loop phase margin, codes 0, 32, 63 (loop_phase_margin) | at least 60 deg | 65.0 deg (ff) | met |
-| Shortest CLK_OUT half period (clock_min_half, startup_min_half) | at least 2 us | 3.91 us, 4.92 us (ff) | met |
+| Shortest CLK_OUT half period (clock_min_half, startup_min_half) | at least 2 us | 3.91 us, 4.91 us (ff) | met |
 | Model's trimmed frequency against the transistors' (model_agreement) | within 1% | -0.024% (ss), codes 33, 61, 2 | met |
-| Model against osc runs where nothing was fitted (model_unfitted) | within 0.3% | 0.048% (ff) | met |
+| Model against osc runs where nothing was fitted (model_unfitted) | within 0.3% | 0.031% (ff) | met |
 | Failed checks of the logic testbench (logic_bench) | 0 | 0 of 234 | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | met |
 | Routing, DRC and antenna violations of the logic (flow_violations) | 0 | 0 | met |
 | Worst setup and hold slack of the logic, 5% derate (flow_setup_slack, flow_hold_slack) | at least 0 | 34.22 ns (slow), 0.0995 ns (fast) | met |
-| Drift, stretch (drift_high_stretch, drift_low_stretch) | within 1% | +0.43% (ff), -0.32% (ss) | met (stretch) |
-| Cycle jitter, .noise estimate, stretch (cycle_jitter) | at most 50 ppm | 148.6 ppm (ss) | missed (stretch) |
+| Drift, stretch (drift_high_stretch, drift_low_stretch) | within 1% | +0.44% (ff), -0.31% (ss) | met (stretch) |
+| Kick on VREF06 from 25 kOhm, peak to peak (vref06_kick, the IP's own row) | at most 1 mV | 0.36 mV (ff) | met |
+| Kick on VREF12 from 2 kOhm, peak to peak (vref12_kick, the IP's own row) | at most 1 mV | 0.029 mV (ff) | met |
+| Cycle jitter, .noise estimate, stretch (cycle_jitter) | at most 50 ppm | 156.5 ppm (ff) | missed (stretch) |
 
 Each drawn leaf passes DRC (Magic and the kit's KLayout deck), LVS and its own row on the extracted cell in the same run: rdac_step_max, ota_dvgs, mirror_error and comp_offset_sys. All four planted faults were caught: fault-loop-cap misses loop_phase_margin, fault-mirror-width misses main_typical, fault-logic-neighbour fails logic_bench, and fault-layout-via fails the comparator's LVS. With the mirror-width fault applied (output side 88 um wide against 80), the osc bench gives 108.12 kHz at mid-code in the same run. Its effect on the model's current was measured on the earlier 50 um mirror (1.0018 to 1.1029 uA at mid-code, model bench at tt on a patched copy of commit 0c0295d) and was not measured again on the 80 um one.
 

@@ -139,7 +139,9 @@ Transistors, core extracted, CI run of 37a67c3 (row disabled_current, at most 10
 
 ## Start-up
 
-The first full output period ends within 21.6 us of EN rising, at the code nearest 100 kHz (ss; 20.4 us at tt and 18.9 us at ff; limit 25 us). The shortest CLK_OUT high or low time from the first rising edge on is 4.9 us, so no runt reaches the load. Transistors, core extracted, CI run of 37a67c3.
+The first full output period ends within 21.7 us of EN rising, at the code nearest 100 kHz (ss; 20.4 us at tt and 18.9 us at ff; limit 25 us). The shortest CLK_OUT high or low time from the first rising edge on is 4.9 us, so no runt reaches the load. Transistors, core extracted, CI run of CIRUN.
+
+The comparator's tail rises by about 0.6 V as the bias comes up, and its input pair couples that step onto the node behind the input filter, which then lets go of it with a 4 us time constant. The first few ramps are therefore long. Taking the discharge pulses from the first one on, the first ramp is 0.53%, 0.76% and 0.98% longer than a settled one at ss, tt and ff, the second 0.14% to 0.21%, the third 0.04% to 0.06%, and from the fourth on they are within 0.02% (osc deck at code 32 with the core extracted, run for 100 us on the tree of commit 848a9e9 outside CI). A CLK_OUT period holds two ramps, so the first period after the first rising edge is at most 0.6% long and the next one under 0.05%.
 
 ## Jitter
 

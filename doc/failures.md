@@ -264,3 +264,11 @@ Seen: at every discharge the VREF06 pin fell by about 40 mV within 5 ns and rang
 Cause: when the ramp drops 0.6 V, MP1 follows it as a source follower before the first stage can turn, so the shared tail falls by 0.42 V for about 120 ns. MP2's gate area, whose body is the tail, couples that step straight onto INN, which was the pin. VREF12 moved 0.42 mV only through the OTA, whose input sat on the same pin.
 
 Fix: the comparator takes INN through 1 MOhm of res_high_po to its own node with 3.6 pF of MIM. The kick stays on that node, and the pin sees it through the resistor only. A 1 MOhm resistor in front of the whole VREF06 net, with the OTA's input and Cref behind it, left 0.85 mV on the pin and VREF12's kick as it was, so the filter sits in the comparator. The resistor's noise adds kT/C at the comparator's input, which raises the jitter estimate by 3% to 5% (151.9 to 156.5 ppm against 146.4 to 148.6 ppm, core extracted).
+
+## Core run of the model bench read before the filter settled
+
+Seen: in the CI run of 848a9e9, the first with the comparator's input filter, model_agreement went from -0.024% to +0.349% at ss (model 99.725 kHz, core run 99.378 kHz at code 61), while the model still agreed with the osc bench within 0.02% at the unfitted points.
+
+Cause: the core run measured the second discharge cycle after enable. The comparator's tail rises by about 0.6 V as the bias comes up, and MP2 couples that step onto the filtered node, which lets go of it with a 4 us time constant, so the second cycle was still 0.14% to 0.21% long. The osc bench measures from the third rising edge of CLK_OUT on and did not see it.
+
+Fix: the core run measures the cycle that ends at the seventh discharge pulse, by then within 0.006% of a settled one (osc deck, core extracted, 100 us at each corner).
