@@ -294,7 +294,7 @@ The same review read the netlists and the benches and ran short decks at single 
      - At every discharge VREF06 falls from 0.600 to 0.559 V and rings for about 0.5 us, 54.9 mV peak to peak with the bench's 25 kOhm source (osc deck at tt). The ramp's fall couples through the comparator pair's gates and shared tail onto the pin, which a sensor chip shares with its ADC.
      - major
      - The comparator takes INN through 1 MOhm of res_high_po (40 stripes of 25 um under its MIMs) to its own node with 3.6 pF of MIM, so the kick stays inside the cell. We tried the plan's version too, one resistor in front of the whole VREF06 net with the OTA's gates and Cref behind it: it left 0.85 mV on the pin and VREF12's 0.42 mV as it was, because VREF12 only moved through the OTA's input. VREF12 needs no resistor, since with VREF06 quiet it moves by under 0.04 mV. With the core extracted the VREF06 kick is 0.27, 0.21 and 0.36 mV at tt, ss and ff from 25 kOhm, and 0.41, 0.32 and 0.53 mV from 125 kOhm. The frequency moves by +0.05% at tt and the comparator's offset stays within 0.47 mV. The resistor's noise adds kT/C at the comparator's input, and the jitter estimate rises from 146.4 to 148.6 ppm to 151.9 to 156.5 ppm (jitter bench, core extracted). The filter also holds the step that the comparator's tail takes when the bias comes up, so the first ramps after EN are long: 0.53% to 0.98% for the first, 0.14% to 0.21% for the second and within 0.02% from the fourth (osc deck, core extracted). The model bench's core run had measured the second cycle and read 0.35% slow at ss in the CI run of 848a9e9, so it now measures the sixth.
-     - rows vref06_kick and vref12_kick (osc bench, at most 1 mV at every corner)
+     - rows vref06_kick and vref12_kick (osc bench, at most 1 mV at every corner), met in the CI run of 9c05c8b: 0.21 to 0.36 mV and 0.021 to 0.029 mV
    * - P7. Comparator tail headroom
      - At ss, -40 C and 1.62 V, mid-code, the tail cascode (XMT3 and XMT4) has 24 mV of VDS at the ramp's peak with the reference at +2.5%, where the plan asks for every device in saturation with 50 mV to spare at 1.57 V. The headroom deck gives -22.1 and -54.1 mV of margin (VDS less VDSAT) at 1.57 V with the reference at -2.5% and +2.5%. The pair holds the tail at VREF06 plus its own VSG, so VDD less the tail is about 198 mV at 1.57 V, and two saturated devices need about 250 mV. No bias or size of the cascode helps, because its margin and the current source's always add up to about 51 mV.
      - major
@@ -316,4 +316,4 @@ The same review read the netlists and the benches and ran short decks at single 
      - A designer's configuration, sim/coqlo_sim.toml, includes the sign-off configuration and adds benches on the same decks that no row refers to (sim, trim_search, mc_comp and mc_igen). make sim, make trim and make mc run it and fail only when ngspice or a measure failed. `make sim CORNER=ss VDD=1.62 TEMP=-40` exits 0 and prints 78.55 kHz at code 32, 49.999% and 9.53 uA.
      - make sim, make trim, make mc
 
-The same review found CI at 35.6 minutes, and the redrawn core took it to 58 minutes 6 seconds. Three things set that time, each found by profile runs of single decks. The trim deck's 16 MHz CLK_TRIM was an analog pulse, and its edges forced 2.4 times the time points of the same deck with the clock stopped. It is now made inside the co-simulation, and the logic's outputs pass to the string on a 1 MHz strobe so that they change only at analog time points. KLU took a third less CPU than ngspice's default solver on the osc deck for the same frequency within 1 ppm. The drift command and the model read the frequency from two settled periods instead of four, which agree within 10 ppm. The CI run of 37a67c3 took 20 minutes 50 seconds and 146 CPU-minutes on 8 cores with every row run, although the jitter bench printed nothing there, because ngspice has no noise analysis under KLU. That deck now sets the sparse solver for itself, and the CI run of 794d324 took 22 minutes 5 seconds and 154 CPU-minutes with the jitter measured.
+The same review found CI at 35.6 minutes, and the redrawn core took it to 58 minutes 6 seconds. Three things set that time, each found by profile runs of single decks. The trim deck's 16 MHz CLK_TRIM was an analog pulse, and its edges forced 2.4 times the time points of the same deck with the clock stopped. It is now made inside the co-simulation, and the logic's outputs pass to the string on a 1 MHz strobe so that they change only at analog time points. KLU took a third less CPU than ngspice's default solver on the osc deck for the same frequency within 1 ppm. The drift command and the model read the frequency from two settled periods instead of four, which agree within 10 ppm. The CI run of 37a67c3 took 20 minutes 50 seconds and 146 CPU-minutes on 8 cores with every row run, although the jitter bench printed nothing there, because ngspice has no noise analysis under KLU. That deck now sets the sparse solver for itself, and the CI run of 794d324 took 22 minutes 5 seconds and 154 CPU-minutes with the jitter measured. The runs since took longer for nearly the same work: 35 minutes 30 seconds and 254 CPU-minutes for a2d1b43, and 39 minutes 50 seconds and 278 CPU-minutes and 37 minutes 8 seconds and 267 CPU-minutes for the two runs with the comparator's input filter (848a9e9 and 9c05c8b). One deck run alone took 86 s of CPU, while 24 copies run together took 65 to 71 s in 14 copies and 120 to 124 s in the other 10, so the machine's cores do not run at one speed under load. At 267 CPU-minutes no schedule on 8 cores ends within 30 minutes, so CI time stays open in signoff/pending (ci-budget).

@@ -52,11 +52,11 @@ Between the two, the logic drives the macro's one-hot tap selects SEL_C[7:0] and
 
 With EN high and CLK_TRIM running, a rising edge on START begins the search. For each of bits 5 down to 0 the logic waits one output period, counts CLK_TRIM over four periods and keeps the bit when the count is above 640, which means the oscillator is slow. Of the last kept and the last dropped trial it holds the one whose count is nearer 640, and raises DONE. When no bit was kept, a seventh trial counts code 0. A search takes about 350 us. OVR puts OVR_CODE on the decoders at any time, so a code stored elsewhere can be forced after power-up.
 
-Code 32 sits about 1.4 codes below 100 kHz at typical (98.82 kHz in the osc bench at tt, CI run of commit 37a67c3). This puts 100 kHz one to three codes from the end of the range at each of the four extremes of MOS against R and C at 27 C and 1.8 V, where the trim bench holds codes 1 to 62 (doc/crossings.md, tree of commit 794d324). Over the sign-off corners the trim uses codes 2 to 62, and one code moves the frequency by about 0.87%.
+Code 32 sits about 1.4 codes below 100 kHz at typical (98.87 kHz in the osc bench at tt, CI run of commit 9c05c8b). This puts 100 kHz one to three codes from the end of the range at each of the four extremes of MOS against R and C at 27 C and 1.8 V, where the trim bench holds codes 1 to 62 (doc/crossings.md, tree of commit 9c05c8b). Over the sign-off corners the trim uses codes 2 to 62, and one code moves the frequency by about 0.87%.
 
 ## Results
 
-The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of commit 37a67c3 on 2026-12-25 with an empty HOME (verdict SIGNOFF PASS for coqlo and for each drawn leaf, exit 0), except the jitter, which comes from the CI run of 794d324 (see below). The drawn core (coqlo_ota, coqlo_rdac, coqlo_mirror, coqlo_comp) is simulated from its extracted layout, capacitance only, and the other leaves from their schematics with junction areas and estimated wire loads; signoff labels such mixed runs "schematic". Each row is judged at tt, ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 105 C, low R and C) unless its limit names one corner. The datasheet (doc/datasheet.md) gives the same figures for a chip team, with the trim procedure and plots.
+The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of commit 9c05c8b on 2026-12-25 with an empty HOME (verdict SIGNOFF PASS for coqlo and for each drawn leaf, exit 0). The drawn core (coqlo_ota, coqlo_rdac, coqlo_mirror, coqlo_comp) is simulated from its extracted layout, capacitance only, and the other leaves from their schematics with junction areas and estimated wire loads; signoff labels such mixed runs "schematic". Each row is judged at tt, ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 105 C, low R and C) unless its limit names one corner. The datasheet (doc/datasheet.md) gives the same figures for a chip team, with the trim procedure and plots.
 
 | Row | Limit | Worst, corner | Status |
 |---|---|---|---|
@@ -75,7 +75,7 @@ The figures below come from the whole sign-off run that `.ci/run` made on a clea
 | First full period after EN (first_period) | at most 25 us | 21.72 us (ss) | met |
 | Loop phase margin, codes 0, 32, 63 (loop_phase_margin) | at least 60 deg | 65.0 deg (ff) | met |
 | Shortest CLK_OUT half period (clock_min_half, startup_min_half) | at least 2 us | 3.91 us, 4.91 us (ff) | met |
-| Model's trimmed frequency against the transistors' (model_agreement) | within 1% | -0.024% (ss), codes 33, 61, 2 | met |
+| Model's trimmed frequency against the transistors' (model_agreement) | within 1% | -0.015% (ff), codes 33, 61, 2 | met |
 | Model against osc runs where nothing was fitted (model_unfitted) | within 0.3% | 0.031% (ff) | met |
 | Failed checks of the logic testbench (logic_bench) | 0 | 0 of 234 | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | met |
@@ -88,11 +88,13 @@ The figures below come from the whole sign-off run that `.ci/run` made on a clea
 
 Each drawn leaf passes DRC (Magic and the kit's KLayout deck), LVS and its own row on the extracted cell in the same run: rdac_step_max, ota_dvgs, mirror_error and comp_offset_sys. All four planted faults were caught: fault-loop-cap misses loop_phase_margin, fault-mirror-width misses main_typical, fault-logic-neighbour fails logic_bench, and fault-layout-via fails the comparator's LVS. With the mirror-width fault applied (output side 88 um wide against 80), the osc bench gives 108.12 kHz at mid-code in the same run. Its effect on the model's current was measured on the earlier 50 um mirror (1.0018 to 1.1029 uA at mid-code, model bench at tt on a patched copy of commit 0c0295d) and was not measured again on the 80 um one.
 
-The model (coqlo/model.py) builds the period as T = 2(t1 + tau + tr) with t1 = C (VREF06 + offset(I) - restart) / I and offset(I) = offset0 + k C / I, because a slower ramp trips the comparator later. The current per code comes from the current generator at DC, every code at 27 C and 1.8 V and every ninth code elsewhere. C, the comparator's offset and delay and the pulse come from a block run of the ramp, comparator and shaper charged by the current generator, at codes 2, 32 and 61 at -40, 27 and 105 C, and at the trimmed code at 1.62 and 1.98 V. Its trimmed code is the one the logic's own rule picks (33 at tt, 61 at ss, 2 at ff). There its frequency agrees with a whole-core run within 0.025% (model_agreement), and it agrees within 0.048% with separate osc-bench runs at points that no term was fitted on: code 63, the lowest code that oscillates in the osc window, and the trimmed code less 8 at -40 and 105 C (model_unfitted, limit 0.3%). Thirty seeded runs give the charging current's sigma (0.55% to 0.57%), each string step's own sigma (0.002% of the current) and the delay's sigma (8.2 to 8.5 ns). Over 1000 draws of all three per corner and reference offset, the sweep prints the share of dies that trim within 0.75%, at the sign-off corners and at the four extremes. These figures come from the model bench of the CI run of commit 37a67c3, and coqlo/params holds the parameters of that run, with those of the four extremes from the same bench run through crossings/coqlo_crossings.toml on the same circuits.
+The model (coqlo/model.py) builds the period as T = 2(t1 + tau + tr) with t1 = C (VREF06 + offset(I) - restart) / I and offset(I) = offset0 + k C / I, because a slower ramp trips the comparator later. The current per code comes from the current generator at DC, every code at 27 C and 1.8 V and every ninth code elsewhere. C, the comparator's offset and delay and the pulse come from a block run of the ramp, comparator and shaper charged by the current generator, at codes 2, 32 and 61 at -40, 27 and 105 C, and at the trimmed code at 1.62 and 1.98 V. Its trimmed code is the one the logic's own rule picks (33 at tt, 61 at ss, 2 at ff). There its frequency agrees within 0.015% with a whole-core run, read on the sixth cycle after the first discharge so that the comparator's input filter has settled (model_agreement), and it agrees within 0.031% with separate osc-bench runs at points that no term was fitted on: code 63, the lowest code that oscillates in the osc window, and the trimmed code less 8 at -40 and 105 C (model_unfitted, limit 0.3%). Thirty seeded runs give the charging current's sigma (0.55% to 0.57%), each string step's own sigma (0.002% of the current) and the delay's sigma (8.8 to 9.0 ns). Over 1000 draws of all three per corner and reference offset, the sweep prints the share of dies that trim within 0.75%, at the sign-off corners and at the four extremes. These figures come from the model bench of the CI run of commit 9c05c8b, and coqlo/params holds the parameters of that run, with those of the four extremes from the same bench run through crossings/coqlo_crossings.toml on the same tree outside CI.
 
-The charging current's sigma at mid-code is 0.56% with the core extracted (igen, 30 seeds, tt, same run), and the MOS corner moves the frequency by 0.29% at most at one R and C (osc bench at codes 0 and 63 at the four extremes, core extracted, tree of commit 794d324 outside CI). Over 1.62 to 1.98 V the trimmed frequency moves by at most 0.06% at tt, 0.19% at ff and 0.20% at ss (drift bench, supply_span_pct). The whole run took 20 minutes 50 seconds on 8 cores and 146 CPU-minutes (user and system time of `.ci/run` and everything it started, from /usr/bin/time), against the aim of 30 minutes and 200 CPU-minutes.
+The charging current's sigma at the trimmed code is 0.56% with the core extracted (model bench, 30 seeds, tt, same run), and the MOS corner moves the frequency by 0.27% at most at one R and C (osc bench at codes 0 and 63 at the four extremes, core extracted, tree of commit 9c05c8b outside CI). Over 1.62 to 1.98 V the trimmed frequency moves by at most 0.06% at tt, 0.19% at ff and 0.20% at ss (drift bench, supply_span_pct).
 
-That run printed no jitter figure, because ngspice runs no noise analysis under KLU, the solver that the sign-off's options choose. The jitter deck now sets the sparse solver for itself. The CI run of commit 794d324, which changed only that deck, the documents and the model's parameters, gives 146.4 ppm at tt and 148.6 ppm at ss and ff, and every other figure of the table unchanged (SIGNOFF PASS, exit 0, 22 minutes 5 seconds and 154 CPU-minutes). A third run, of a2d1b43, gave the same figures in 35 minutes 30 seconds and 254 CPU-minutes, so the run time depends on the machine's load as much as on the decks (see signoff/pending).
+The reference pins are quiet since the comparator takes INN through its own filter (1 MOhm of poly and 3.6 pF of MIM): VREF06 moves by 0.21 to 0.36 mV peak to peak at each discharge from the bench's 25 kOhm source, against 54.9 mV before (design review, finding P6). The filter's resistor adds kT/C at the comparator's input, which took the jitter estimate from 146.4 to 148.6 ppm (CI run of 794d324) to 151.9 to 156.5 ppm.
+
+The whole run took 37 minutes 8 seconds on 8 cores and 267 CPU-minutes (user and system time of `.ci/run` and everything it started, from /usr/bin/time), against the aim of 30 minutes and 200 CPU-minutes, which two earlier runs of nearly the same work met (20 minutes 50 seconds and 146 CPU-minutes for commit 37a67c3). signoff/pending (ci-budget) gives the runs and what is known of the spread.
 
 signoff/pending lists every part that is not built yet and every figure that is not met, with its reason.
 
@@ -105,6 +107,7 @@ The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, O
 | `make netlist` | netlists the leaf schematics in xschem/ to cells/, after writing the string's schematic with xschem/gen_rdac.py |
 | `make sim CORNER=ss VDD=1.62 TEMP=-40` | runs the whole macro on transistors at code 32 and prints frequency (freq_khz), duty cycle (duty_pct) and supply current (idd_ua) |
 | `make trim CORNER=ff VREF_ERR=+2.5` | runs the trim search in d_cosim against the transistor oscillator and prints the code, DONE, both reference pins and the trimmed frequency |
+| `signoff sim sim/coqlo_sim.toml pins --corner tt` | prints the capacitance that each reference pin loads its source with, at 10 kHz and, for VREF06, at 1 MHz (benches/pins.sp) |
 | `make mc SEEDS=30` | runs fixed-seed mismatch on the comparator and the current generator, and prints the spread and sigma of each figure, such as the comparator's offset (offset_mv) and the charging current (i_ua) |
 | `make layout pex` | draws the core with one Magic script per drawn block in layout/ into build/layout, runs DRC (Magic and the kit's KLayout deck), netgen LVS and extraction with each drawn leaf's own row, then reruns the dac, drift and trim benches on the extracted core |
 | `make crossings` | runs the osc, startup, dac, loop, comp and igen benches at the crossings of the specification's ranges, and the osc and trim benches at the four extremes of MOS against R and C (crossings/coqlo_crossings.toml), outside CI; doc/crossings.md keeps the results |
@@ -116,7 +119,7 @@ The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, O
 | `python3 doc/plot_figures.py --run NAME` | redraws the datasheet's plots from a sign-off run folder and the model's parameters (needs matplotlib) |
 | `make test` | builds the netlists, the logic and the layout, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`make sim`, `make trim` and `make mc` run the sign-off decks through sim/coqlo_sim.toml, which includes signoff/coqlo.toml and gives the decks bench names of their own (sim, trim_search, mc_comp and mc_igen). No row of the specification names these benches, so the commands judge nothing and print every figure at the corner, supply and temperature asked for (CORNER, VDD and TEMP, by default tt, 1.8 V and 27 C). VDD and TEMP do not follow the corner, so `make sim CORNER=ss` alone runs ss devices at 1.8 V and 27 C. The supply current is the osc deck's own, averaged over the same four periods as the frequency, so the idd deck is not run. Each command keeps its output in build/sim and exits non-zero when ngspice fails, when a measure that other figures rest on finds nothing, or when a figure that the command reports is missing or printed as none. The last check is needed because `signoff sim` exits 0 when a measure that nothing else uses finds nothing. `make test` passes when the verdict is SIGNOFF PASS or SIGNOFF OPEN, the latter meaning that everything that failed is listed in signoff/pending. A whole run took about 21 minutes on 8 cores (CI run of 37a67c3).
+`make sim`, `make trim` and `make mc` run the sign-off decks through sim/coqlo_sim.toml, which includes signoff/coqlo.toml and gives the decks bench names of their own (sim, trim_search, mc_comp and mc_igen). No row of the specification names these benches, so the commands judge nothing and print every figure at the corner, supply and temperature asked for (CORNER, VDD and TEMP, by default tt, 1.8 V and 27 C). VDD and TEMP do not follow the corner, so `make sim CORNER=ss` alone runs ss devices at 1.8 V and 27 C. The supply current is the osc deck's own, averaged over the same four periods as the frequency, so the idd deck is not run. Each command keeps its output in build/sim and exits non-zero when ngspice fails, when a measure that other figures rest on finds nothing, or when a figure that the command reports is missing or printed as none. The last check is needed because `signoff sim` exits 0 when a measure that nothing else uses finds nothing. `make test` passes when the verdict is SIGNOFF PASS or SIGNOFF OPEN, the latter meaning that everything that failed is listed in signoff/pending. A whole run took 37 minutes on 8 cores (CI run of 9c05c8b), and earlier runs of nearly the same work took 21 to 40 minutes (signoff/pending, ci-budget).
 
 ## Layout of the tree
 

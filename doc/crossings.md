@@ -4,13 +4,13 @@ Before the corners are closed, each block's shortest bench runs once at the cros
 
 | Crossing | Process | R and C | VDD | Temperature |
 |---|---|---|---|---|
-| ff_hot_low | ff | low | 1.62 V | 0.852 to 0.874%
-| ss_hot_high | ss | high | 1.98 V | 0.856 to 0.875%
-| ff_cold_low | ff | low | 1.62 V | 0.864 to 0.882%
-| ss_low_rc | ss | low | 1.62 V | 0.856 to 0.889%
-| ff_high_rc | ff | high | 1.98 V | 0.853 to 0.873%
-| sf | sf | typical | 1.8 V | 0.866 to 0.880%
-| fs | fs | typical | 1.8 V | 0.864 to 0.879%
+| ff_hot_low | ff | low | 1.62 V | 105 C |
+| ss_hot_high | ss | high | 1.98 V | 105 C |
+| ff_cold_low | ff | low | 1.62 V | -40 C |
+| ss_low_rc | ss | low | 1.62 V | -40 C |
+| ff_high_rc | ff | high | 1.98 V | 105 C |
+| sf | sf | typical | 1.8 V | 27 C |
+| fs | fs | typical | 1.8 V | 27 C |
 | ss_high_27 | ss | high | 1.8 V | 27 C |
 | ss_low_27 | ss | low | 1.8 V | 27 C |
 | ff_high_27 | ff | high | 1.8 V | 27 C |
@@ -36,20 +36,20 @@ Every block works at every crossing, and every row that these benches print is m
 
 ## Trim at the extremes of MOS against passives
 
-The last four crossings are the frequency's own extremes at the trim's temperature and supply. There the trim bench runs the logic's search in d_cosim against the whole macro, with the reference at -2.5% and +2.5%, and reads the frequency at the held code (the trim bench through crossings/coqlo_crossings.toml, core extracted, tree of commit 794d324, 2026-12-25, after the comparator, shaper and select-buffer changes).
+The last four crossings are the frequency's own extremes at the trim's temperature and supply. There the trim bench runs the logic's search in d_cosim against the whole macro, with the reference at -2.5% and +2.5%, and reads the frequency at the held code (the trim bench through crossings/coqlo_crossings.toml, core extracted, tree of commit 9c05c8b, 2026-12-25, with the comparator's input filter).
 
 | Extreme | Reference | Held code | Frequency | Error | Codes spare |
 |---|---|---|---|---|---|
 | ss_high_27 | -2.5% | 61 | 100.10 kHz | +0.10% | 2 at the top |
 | ss_high_27 | +2.5% | 62 | 100.19 kHz | +0.19% | 1 at the top |
-| ff_high_27 | -2.5% | 61 | 99.983 kHz | -0.02% | 2 at the top |
+| ff_high_27 | -2.5% | 61 | 99.989 kHz | -0.01% | 2 at the top |
 | ff_high_27 | +2.5% | 62 | 100.04 kHz | +0.04% | 1 at the top |
-| ss_low_27 | -2.5% | 1 | 99.647 kHz | -0.35% | 1 at the bottom |
-| ss_low_27 | +2.5% | 2 | 99.696 kHz | -0.30% | 2 at the bottom |
-| ff_low_27 | -2.5% | 2 | 100.19 kHz | +0.19% | 2 at the bottom |
-| ff_low_27 | +2.5% | 3 | 100.20 kHz | +0.20% | 3 at the bottom |
+| ss_low_27 | -2.5% | 1 | 99.809 kHz | -0.19% | 1 at the bottom |
+| ss_low_27 | +2.5% | 2 | 99.860 kHz | -0.14% | 2 at the bottom |
+| ff_low_27 | -2.5% | 2 | 100.37 kHz | +0.37% | 2 at the bottom |
+| ff_low_27 | +2.5% | 3 | 100.39 kHz | +0.39% | 3 at the bottom |
 
-Every extreme trims within 0.75% and keeps at least one code at the end of the range that it approaches. On the tree of commit 852722b, before those changes, the same trims held the same codes within 0.34%. The same trims with the string's earlier 0.88% step (tree of commit a632768) held codes 60 and 61 at the top and 2 and 3 at the bottom, so the smaller step took about half a code from each end. Before the string's segments were widened, ss devices with low R and C held codes 0 and 1, and ff devices with high R and C held codes 62 and 63, because the kit moves the poly resistor's width with the MOS corner (see the design review). The MOS corner now moves the frequency by 0.29% at most at one R and C: -0.13% at code 63 with high R and C, and -0.29% and -0.14% at codes 0 and 63 with low R and C (osc bench on the extracted core, tree of commit 794d324; code 0 with high R and C gives no second rising edge in the osc window). It was 0.24% on the tree of commit cdf92d1.
+Every extreme trims within 0.75% and keeps at least one code at the end of the range that it approaches. On the tree of commit 794d324, before the input filter, the same trims held the same codes within 0.35%, and on that of 852722b within 0.34%. The same trims with the string's earlier 0.88% step (tree of commit a632768) held codes 60 and 61 at the top and 2 and 3 at the bottom, so the smaller step took about half a code from each end. Before the string's segments were widened, ss devices with low R and C held codes 0 and 1, and ff devices with high R and C held codes 62 and 63, because the kit moves the poly resistor's width with the MOS corner (see the design review). The MOS corner now moves the frequency by 0.27% at most at one R and C: -0.13% at code 63 with high R and C, and -0.27% and -0.12% at codes 0 and 63 with low R and C (osc bench on the extracted core, tree of commit 9c05c8b with the comparator's input filter; code 0 with high R and C gives no third rising edge in the osc window). It was 0.29% on the tree of commit 794d324 and 0.24% on that of cdf92d1.
 
 ## The case that failed before the shaper change
 

@@ -43,7 +43,7 @@ The logic drives the macro's one-hot tap selects SEL_C[7:0] and SEL_F[7:0] (code
 | CLK_TRIM during trim | | 16 | | MHz |
 | CLK_OUT load | | 50 fF and one sky130_fd_sc_hd__buf_2 | | |
 
-The benches feed the references from one ideal 1.2 V source offset by the error, VREF12 through 2 kOhm and VREF06 from a 2 x 50 kOhm divider. The comparator sees VREF06 through its input filter, whose time constant is about 4 us, so the pin must be settled 30 us before EN for the first periods to hold their 0.1%. The kick figures above come from the osc deck with the core extracted (pins saved, peak to peak over four settled periods at code 32) and its source impedances set by `--at ref06_ohms=... --at ref12_ohms=...` in sim/coqlo_sim.toml, and the loads from the pins deck (benches/pins.sp), both on the working tree of this change.
+The benches feed the references from one ideal 1.2 V source offset by the error, VREF12 through 2 kOhm and VREF06 from a 2 x 50 kOhm divider. The comparator sees VREF06 through its input filter, whose time constant is about 4 us, so the pin must be settled 30 us before EN for the first periods to hold their 0.1%. The kick figures above come from the osc deck with the core extracted (pins saved, peak to peak over four settled periods at code 32). Those with the bench's own sources are the rows vref06_kick and vref12_kick of the CI run of 9c05c8b, and the others come from the same deck run through sim/coqlo_sim.toml with `--at ref06_ohms=... --at ref12_ohms=...`. The loads come from the pins deck (benches/pins.sp). Both ran on the tree of commit 848a9e9 outside CI, whose circuits 9c05c8b keeps.
 
 ## Trim procedure
 
@@ -64,17 +64,17 @@ A higher code selects a shorter string and a higher frequency. The 63 segments a
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Frequency at code 32, 27 C, 1.8 V | 98.82 kHz | | | transistors, core extracted, CI run of 37a67c3 |
-| Smallest and largest step of the charging current | 0.871%, 0.872% | 0.871%, 0.874% | 0.858%, 0.866% | transistors, core extracted, CI run of 37a67c3 |
-| Smallest and largest step over 30 mismatch seeds | | | | 0.853% to 0.886% over the three corners, transistors, core extracted, CI run of 37a67c3 |
-| Range above and below code 32 | +30.9%, -24.2% | +30.9%, -24.3% | +30.6%, -24.1% | transistors, core extracted, CI run of 37a67c3 |
-| Code held by the trim (reference at -2.5% and +2.5%) | 33 to 34 | 61 to 62 | 2 to 3 | transistors, core extracted, CI run of 37a67c3 |
+| Frequency at code 32, 27 C, 1.8 V | 98.87 kHz | | | transistors, core extracted, CI run of 9c05c8b |
+| Smallest and largest step of the charging current | 0.871%, 0.872% | 0.871%, 0.874% | 0.858%, 0.866% | transistors, core extracted, CI run of 9c05c8b |
+| Smallest and largest step over 30 mismatch seeds | | | | 0.853% to 0.886% over the three corners, transistors, core extracted, CI run of 9c05c8b |
+| Range above and below code 32 | +30.9%, -24.2% | +30.9%, -24.3% | +30.6%, -24.1% | transistors, core extracted, CI run of 9c05c8b |
+| Code held by the trim (reference at -2.5% and +2.5%) | 33 to 34 | 61 to 62 | 2 to 3 | transistors, core extracted, CI run of 9c05c8b |
 
 The frequency for every code at each corner is printed by `python -m coqlo.model sweep --codes 0:63`.
 
 ### Production spread
 
-At one R and C, the MOS corner moves the frequency by 0.29% at most (osc bench at codes 0 and 63, core extracted, tree of commit 794d324), so the ends of the trim range are set by the kit's R and C corners and the reference. At the four extremes of MOS against R and C at 27 C and 1.8 V (ss and ff devices, each with high and with low R and C) the trim bench holds codes 1 to 62 with the reference at either sign, each within 0.36% and with at least one code to spare at the end it approaches (doc/crossings.md, trim bench on the extracted core, tree of commit 794d324, outside CI).
+At one R and C, the MOS corner moves the frequency by 0.27% at most (osc bench at codes 0 and 63, core extracted, tree of commit 9c05c8b), so the ends of the trim range are set by the kit's R and C corners and the reference. At the four extremes of MOS against R and C at 27 C and 1.8 V (ss and ff devices, each with high and with low R and C) the trim bench holds codes 1 to 62 with the reference at either sign, each within 0.39% and with at least one code to spare at the end it approaches (doc/crossings.md, trim bench on the extracted core, tree of commit 9c05c8b, outside CI).
 
 ![Frequency against code](codes.png)
 
@@ -84,10 +84,10 @@ The trim bench runs the logic in d_cosim against the whole macro with the 16 MHz
 
 | Reference error | tt | ss | ff |
 |---|---|---|---|
-| -2.5% | +0.02% | +0.10% | +0.19% |
-| +2.5% | +0.08% | +0.19% | +0.20% |
+| -2.5% | +0.07% | +0.10% | +0.37% |
+| +2.5% | +0.13% | +0.19% | +0.39% |
 
-Limit: within 0.75% at every corner. Transistors, core extracted, CI run of 37a67c3.
+Limit: within 0.75% at every corner. Transistors, core extracted, CI run of 9c05c8b.
 
 ![Trim error](trim.png)
 
@@ -97,11 +97,11 @@ The drift bench trims at 27 C and 1.8 V by the logic's own search, then runs the
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Highest drift | +0.00% | +0.03% | +0.43% (105 C, 1.62 V) |
-| Lowest drift | -0.28% | -0.32% (-40 C, 1.62 V) | -0.15% |
+| Highest drift | +0.00% | +0.04% | +0.44% (105 C, 1.62 V) |
+| Lowest drift | -0.24% (105 C, 1.62 V) | -0.31% (-40 C, 1.62 V) | -0.18% |
 | Supply span, 1.62 to 1.98 V | 0.06% | 0.20% | 0.19% |
 
-Limit: within 2.5% (stretch aim 1%). Transistors, core extracted, CI run of 37a67c3.
+Limit: within 2.5% (stretch aim 1%). Transistors, core extracted, CI run of 9c05c8b.
 
 ![Frequency against temperature](drift.png)
 
@@ -111,21 +111,21 @@ Local mismatch moves a die's frequency before trim. The model bench measures it 
 
 | Corner | Current sigma | Step sigma | Delay sigma | Yield, reference -2.5% | Yield, reference +2.5% | Worst error |
 |---|---|---|---|---|---|---|
-| tt | 0.56% | 0.002% | 8.3 ns | 100% | 100% | 0.51% |
-| ss | 0.57% | 0.002% | 8.2 ns | 100% | 100% | 0.49% |
-| ff | 0.55% | 0.002% | 8.5 ns | 100% | 100% | 0.51% |
-| ss_high_27 | 0.57% | 0.002% | 8.2 ns | 100% | 100% | 0.49% |
-| ss_low_27 | 0.60% | 0.002% | 8.3 ns | 100% | 100% | 0.50% |
-| ff_high_27 | 0.53% | 0.002% | 8.2 ns | 100% | 100% | 0.50% |
-| ff_low_27 | 0.55% | 0.002% | 8.5 ns | 100% | 100% | 0.51% |
+| tt | 0.56% | 0.002% | 8.9 ns | 100% | 100% | 0.50% |
+| ss | 0.57% | 0.002% | 8.8 ns | 100% | 100% | 0.48% |
+| ff | 0.55% | 0.002% | 9.0 ns | 100% | 100% | 0.51% |
+| ss_high_27 | 0.57% | 0.002% | 8.8 ns | 100% | 100% | 0.48% |
+| ss_low_27 | 0.60% | 0.002% | 8.9 ns | 100% | 100% | 0.51% |
+| ff_high_27 | 0.53% | 0.002% | 8.8 ns | 100% | 100% | 0.48% |
+| ff_low_27 | 0.55% | 0.002% | 9.0 ns | 100% | 100% | 0.51% |
 
 The last four rows are the extremes of MOS against R and C at 27 C and 1.8 V, where the yield is printed and not bound.
 
-Model, parameters from the model bench of the CI run of 37a67c3 (sign-off corners) and from the same bench at the extremes on the same circuits (`signoff sim crossings/coqlo_crossings.toml model`). The ss and ff corners share their devices and their R and C with ss_high_27 and ff_low_27, and the model bench runs its own temperatures and supplies, so those pairs agree. The model's trimmed frequency agrees with a whole-core run at the same code within 0.025% (model_agreement, limit 1%), and with osc-bench runs at points where no term was fitted within 0.048% (model_unfitted, limit 0.3%).
+Model, parameters from the model bench of the CI run of 9c05c8b (sign-off corners) and from the same bench at the extremes on the same tree outside CI (`signoff sim crossings/coqlo_crossings.toml model`). The ss and ff corners share their devices and their R and C with ss_high_27 and ff_low_27, and the model bench runs its own temperatures and supplies, so those pairs agree. The model's trimmed frequency agrees with a whole-core run at the same code within 0.015% (model_agreement, limit 1%), and with osc-bench runs at points where no term was fitted within 0.031% (model_unfitted, limit 0.3%).
 
 ## Supply current
 
-11.35 uA at tt, 1.8 V, 27 C, oscillating at code 32, with the trim logic holding its code and its clock stopped (transistors, core extracted, CI run of 37a67c3; limit 15 uA). The macro draws 11.346 uA of it. The logic's 372 cells, synthesised to sky130_fd_sc_hd and run on the kit's cell netlists in a deck of their own after a reset, leak 3.78 nA from VPWR.
+11.35 uA at tt, 1.8 V, 27 C, oscillating at code 32, with the trim logic holding its code and its clock stopped (transistors, core extracted, CI run of 9c05c8b; limit 15 uA). The macro draws 11.346 uA of it. The logic's 372 cells, synthesised to sky130_fd_sc_hd and run on the kit's cell netlists in a deck of their own after a reset, leak 3.78 nA from VPWR.
 
 ### With EN low
 
@@ -135,17 +135,17 @@ EN low turns the bias off, holds the ramp empty and parks every node, so only le
 |---|---|---|---|
 | Supply current, EN low | 0.64 nA | 0.44 nA | 82.8 nA |
 
-Transistors, core extracted, CI run of 37a67c3 (row disabled_current, at most 100 nA, the IP's own limit). At ff and 105 C the rest is mostly the comparator's tail through its NMOS load (36.8 nA), the divider (18.6 nA) and the shaper (15.0 nA). The reference pins take under 1 nA.
+Transistors, core extracted, CI run of 9c05c8b (row disabled_current, at most 100 nA, the IP's own limit). At ff and 105 C the rest is mostly the comparator's tail through its NMOS load (36.8 nA), the divider (18.6 nA) and the shaper (15.0 nA). The reference pins take under 1 nA.
 
 ## Start-up
 
-The first full output period ends within 21.7 us of EN rising, at the code nearest 100 kHz (ss; 20.4 us at tt and 18.9 us at ff; limit 25 us). The shortest CLK_OUT high or low time from the first rising edge on is 4.9 us, so no runt reaches the load. Transistors, core extracted, CI run of CIRUN.
+The first full output period ends within 21.7 us of EN rising, at the code nearest 100 kHz (ss; 20.4 us at tt and 18.9 us at ff; limit 25 us). The shortest CLK_OUT high or low time from the first rising edge on is 4.9 us, so no runt reaches the load. Transistors, core extracted, CI run of 9c05c8b.
 
 The comparator's tail rises by about 0.6 V as the bias comes up, and its input pair couples that step onto the node behind the input filter, which then lets go of it with a 4 us time constant. The first few ramps are therefore long. Taking the discharge pulses from the first one on, the first ramp is 0.53%, 0.76% and 0.98% longer than a settled one at ss, tt and ff, the second 0.14% to 0.21%, the third 0.04% to 0.06%, and from the fourth on they are within 0.02% (osc deck at code 32 with the core extracted, run for 100 us on the tree of commit 848a9e9 outside CI). A CLK_OUT period holds two ramps, so the first period after the first rising edge is at most 0.6% long and the next one under 0.05%.
 
 ## Jitter
 
-The cycle jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter bench integrates the .noise of the comparator and of the current generator over the ramp and refers it to time through the ramp's slope. The estimate is 146 ppm rms at tt and 149 ppm at ss and ff (CI run of 794d324, with the deck on ngspice's sparse solver, because KLU has no noise analysis), against a stretch aim of 50 ppm. The charging current's noise on 4.7 pC per ramp dominates.
+The cycle jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter bench integrates the .noise of the comparator and of the current generator over the ramp and refers it to time through the ramp's slope. The estimate is 152 ppm rms at tt, 153 ppm at ss and 157 ppm at ff (CI run of 9c05c8b, with the deck on ngspice's sparse solver, because KLU has no noise analysis), against a stretch aim of 50 ppm. The charging current's noise on 4.7 pC per ramp dominates (975 to 1044 ps per ramp against 288 to 524 ps from the comparator). The comparator's share includes the kT/C of its input filter, which took the estimate up from 146 to 149 ppm.
 
 ## Comparison
 
