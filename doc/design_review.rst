@@ -294,7 +294,7 @@ The same review read the netlists and the benches and ran short decks at single 
      - At every discharge VREF06 falls from 0.600 to 0.559 V and rings for about 0.5 us, 54.9 mV peak to peak with the bench's 25 kOhm source (osc deck at tt). The ramp's fall couples through the comparator pair's gates and shared tail onto the pin, which a sensor chip shares with its ADC.
      - major
      - The comparator takes INN through 1 MOhm of res_high_po (40 stripes of 25 um under its MIMs) to its own node with 3.6 pF of MIM, so the kick stays inside the cell. We tried the plan's version too, one resistor in front of the whole VREF06 net with the OTA's gates and Cref behind it: it left 0.85 mV on the pin and VREF12's 0.42 mV as it was, because VREF12 only moved through the OTA's input. VREF12 needs no resistor, since with VREF06 quiet it moves by under 0.04 mV. With the core extracted the VREF06 kick is 0.27, 0.21 and 0.36 mV at tt, ss and ff from 25 kOhm, and 0.41, 0.32 and 0.53 mV from 125 kOhm. The frequency moves by +0.05% at tt and the comparator's offset stays within 0.47 mV. The resistor's noise adds kT/C at the comparator's input, and the jitter estimate rises from 146.4 to 148.6 ppm to 151.9 to 156.5 ppm (jitter bench, core extracted). The filter also holds the step that the comparator's tail takes when the bias comes up, so the first ramps after EN are long: 0.53% to 0.98% for the first, 0.14% to 0.21% for the second and within 0.02% from the fourth (osc deck, core extracted). The model bench's core run had measured the second cycle and read 0.35% slow at ss in the CI run of 848a9e9, so it now measures the sixth.
-     - rows vref06_kick and vref12_kick (osc bench, at most 1 mV at every corner), met in the CI run of 9c05c8b: 0.21 to 0.36 mV and 0.021 to 0.029 mV
+     - rows vref06_kick and vref12_kick (osc bench, at most 1 mV at every corner), met in the CI run of 9c05c8b: 0.21 to 0.36 mV and 0.021 to 0.029 mV. VREF12 kicked by 0.42 to 0.61 mV on the schematic before the filter, already under its limit, so vref12_kick guards against a new path onto that pin rather than this one
    * - P7. Comparator tail headroom
      - At ss, -40 C and 1.62 V, mid-code, the tail cascode (XMT3 and XMT4) has 24 mV of VDS at the ramp's peak with the reference at +2.5%, where the plan asks for every device in saturation with 50 mV to spare at 1.57 V. The headroom deck gives -22.1 and -54.1 mV of margin (VDS less VDSAT) at 1.57 V with the reference at -2.5% and +2.5%. The pair holds the tail at VREF06 plus its own VSG, so VDD less the tail is about 198 mV at 1.57 V, and two saturated devices need about 250 mV. No bias or size of the cascode helps, because its margin and the current source's always add up to about 51 mV.
      - major

@@ -16,7 +16,9 @@ area couples that onto INN. Riso and Cint (RC about 4 us with MP2's gate)
 hold the kick inside the cell: 0.3 mV on VREF06 against 40 mV without them,
 osc deck at tt with the bench's 25 kOhm source. No DC flows in Riso, so the
 threshold keeps its value; the ripple left at the decision moves the
-frequency by under 0.2% at every corner, which the trim takes out.} -760 420 0 0 0.2 0.2 {}
+frequency by under 0.2% at every corner, which the trim takes out.
+The filter also holds the tail's step at enable, so the first ramps
+run up to 1% long, and Riso adds kT/C of Cint at the input.} -760 420 0 0 0.2 0.2 {}
 T {MN3 runs at the current density of MN1 (a third of its W/L for a third of its
 current), so it trips where the first stage balances. A low-Vt 2/1 device
 tripped 0.26 V lower and left 3.5 mV of offset at ff, 105 C.} 1360 -140 0 0 0.2 0.2 {}

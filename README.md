@@ -36,8 +36,8 @@ The IP is the analog macro coqlo_osc and the trim logic coqlo_trim, placed side 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VREF12 | input | 1.2 V from the chip's reference. It drives gates in the bias and the OTA, and the sources of two 1/0.5 um PMOS switches, one that presets the OTA's output while EN is low and one that ties Ron's gate to it while EN is high. It loads its source with 0.07 pF at 10 kHz. Its kick stays under 0.04 mV from 2, 25 or 125 kOhm at every corner, which is the simulator's own resolution there |
-| VREF06 | input | 0.6 V tap of the same reference. It drives the OTA's input gates and a 30 x 30 um MIM to VSS, and through 1 MOhm of poly the comparator's reference input with its own 3.6 pF of MIM. It carries gates and MIM only, no diffusion, and loads its source with 7.5 pF at 10 kHz and 4.2 pF at 1 MHz (tt). Each discharge kicks it by 0.27 mV peak to peak from a 25 kOhm source and by 0.41 mV from 125 kOhm at tt, and by at most 0.36 and 0.53 mV at ff |
+| VREF12 | input | 1.2 V from the chip's reference, gates and two switch sources; its load and kick are in the datasheet's pin table |
+| VREF06 | input | 0.6 V tap of the same reference, gates and MIM only, one input behind the comparator's 1 MOhm filter; its load and kick are in the datasheet's pin table |
 | EN | input | high to run; low turns the bias off, holds the ramp empty and resets the divider |
 | CLK_OUT | output | 100 kHz, 50% duty |
 | CLK_TRIM | input | 16 MHz during production trim, stopped otherwise |
