@@ -224,7 +224,7 @@ def main(argv=None):
             raise PlotError(f"no run folder {arguments.folder}")
         drift = drift_run(arguments.folder)
         trimmed = trim_run(arguments.trim_folder or arguments.folder)
-        # the extremes of MOS against R and C are tabled in the datasheet, not drawn
+        # the extremes of ss and ff devices against R and C are tabled in the datasheet, not drawn
         parameters = {corner: entry for corner, entry in model.read_parameters(arguments.parameters).items()
                       if corner in model.CORNERS}
     except (PlotError, model.ModelError, KeyError) as error:

@@ -2,7 +2,7 @@
 
 CROSSINGS := ff_hot_low,ss_hot_high,ff_cold_low,ss_low_rc,ff_high_rc,sf,fs
 CROSSING_BENCHES := osc startup dac loop comp igen
-# MOS against R and C at 27 C and 1.8 V: the trim search at each, reference at -2.5% and +2.5%
+# ss and ff devices against R and C at 27 C and 1.8 V: the trim search at each, reference at -2.5% and +2.5%
 EXTREMES := ss_high_27,ss_low_27,ff_high_27,ff_low_27
 
 .PHONY: crossings

@@ -5,7 +5,7 @@ ifeq ($(.DEFAULT_GOAL),)
 endif
 
 # The sign-off folder whose model bench made the parameters, and its corners.
-# The extremes of MOS against passives come from crossings/coqlo_crossings.toml,
+# The extremes of ss and ff devices against R and C come from crossings/coqlo_crossings.toml,
 # one corner to a run folder, for example
 #   signoff sim crossings/coqlo_crossings.toml model --corner ss_high_27 --out build/signoff/model_ss_high_27
 #   make model-params MODEL_RUN=build/signoff/model_ss_high_27 MODEL_CORNERS=ss_high_27

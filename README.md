@@ -2,7 +2,7 @@
 
 Coqlo is a 100 kHz relaxation-oscillator hard macro with production trim, built in SKY130 at 1.8 V. It is the sampling and wake-up timebase of a sensor chip. After one trim at 27 C it is meant to hold 100 kHz within 0.75%, and to drift no more than 2.5% from -40 to 105 C and from 1.62 to 1.98 V.
 
-A current generator charges a MIM capacitor from zero up to the 0.6 V reference. When the ramp reaches it, the comparator fires the discharge switch through a shaper, and a divide-by-two flip-flop turns the discharge pulses into a 50% clock. The charging current is set by a 6-bit unary string of res_high_po segments, and the trim logic finds the code at production test by counting a 16 MHz clock over four output periods. The segments are 2.85 um wide because the kit moves a poly resistor's width with the MOS corner's poly CD. On 0.69 um segments that moved the frequency by about 2.5% between ss and ff devices at one R and C, which made the crossings of MOS and passives, not the sign-off corners, the ends of the trim range. It is now 0.29% at most.
+A current generator charges a MIM capacitor from zero up to the 0.6 V reference. When the ramp reaches it, the comparator fires the discharge switch through a shaper, and a divide-by-two flip-flop turns the discharge pulses into a 50% clock. The charging current is set by a 6-bit unary string of res_high_po segments, and the trim logic finds the code at production test by counting a 16 MHz clock over four output periods. The segments are 2.85 um wide because the kit moves a poly resistor's width with the MOS corner's poly CD. On 0.69 um segments that moved the frequency by about 2.5% between ss and ff devices at one R and C. On 2.85 um segments the shift between ss and ff devices is a tenth of that at the codes where it was measured (Results below), and the skewed corners, sf and fs devices, now set the ends of the trim range (Trim below).
 
 ```
  VREF12 --+--> bias ----> OTA (1:N weak-inversion pair) --> follower --+
@@ -42,7 +42,7 @@ The IP is the analog macro coqlo_osc and the trim logic coqlo_trim, placed side 
 | CLK_OUT | output | 100 kHz, 50% duty |
 | CLK_TRIM | input | 16 MHz during production trim, stopped otherwise |
 | RST_N | input | asynchronous reset of the trim logic, active low |
-| START | input | a rising edge starts a search |
+| START | input | a rising edge starts a search, and so does a START that is still high when RST_N is released |
 | OVR, OVR_CODE[5:0] | input | pin override of the code |
 | CODE[5:0], DONE | output | the code in use, and the end of a search |
 
@@ -52,7 +52,7 @@ Between the two, the logic drives the macro's one-hot tap selects SEL_C[7:0] and
 
 With EN high and CLK_TRIM running, a rising edge on START begins the search. For each of bits 5 down to 0 the logic waits one output period, counts CLK_TRIM over four periods and keeps the bit when the count is above 640, which means the oscillator is slow. Of the last kept and the last dropped trial it holds the one whose count is nearer 640, and raises DONE. When no bit was kept, a seventh trial counts code 0. A search takes about 350 us. OVR puts OVR_CODE on the decoders at any time, so a code stored elsewhere can be forced after power-up.
 
-Code 32 sits about 1.4 codes below 100 kHz at typical (98.87 kHz in the osc bench at tt, CI run of commit 9c05c8b). This puts 100 kHz one to three codes from the end of the range at each of the four extremes of MOS against R and C at 27 C and 1.8 V, where the trim bench holds codes 1 to 62 (doc/crossings.md, tree of commit 9c05c8b). Over the sign-off corners the trim uses codes 2 to 62, and one code moves the frequency by about 0.87%.
+Code 32 sits about 1.4 codes below 100 kHz at typical (98.87 kHz in the osc bench at tt, CI run of commit 9c05c8b). This puts 100 kHz one to three codes from the end of the range at each of the four extremes of ss and ff devices against R and C at 27 C and 1.8 V, where the trim bench holds codes 1 to 62 (doc/crossings.md, tree of commit 9c05c8b). The skewed corners move the frequency further. With sf devices and high R and C the trim reaches code 63, and with fs devices and low R and C code 0, with no code to spare at that end. Over the sign-off corners the trim uses codes 2 to 62, and one code moves the frequency by about 0.87%.
 
 ## Results
 
@@ -90,7 +90,7 @@ Each drawn leaf passes DRC (Magic and the kit's KLayout deck), LVS and its own r
 
 The model (coqlo/model.py) builds the period as T = 2(t1 + tau + tr) with t1 = C (VREF06 + offset(I) - restart) / I and offset(I) = offset0 + k C / I, because a slower ramp trips the comparator later. The current per code comes from the current generator at DC, every code at 27 C and 1.8 V and every ninth code elsewhere. C, the comparator's offset and delay and the pulse come from a block run of the ramp, comparator and shaper charged by the current generator, at codes 2, 32 and 61 at -40, 27 and 105 C, and at the trimmed code at 1.62 and 1.98 V. Its trimmed code is the one the logic's own rule picks (33 at tt, 61 at ss, 2 at ff). There its frequency agrees within 0.015% with a whole-core run, read on the sixth cycle after the first discharge so that the comparator's input filter has settled (model_agreement), and it agrees within 0.031% with separate osc-bench runs at points that no term was fitted on: code 63, the lowest code that oscillates in the osc window, and the trimmed code less 8 at -40 and 105 C (model_unfitted, limit 0.3%). Thirty seeded runs give the charging current's sigma (0.55% to 0.57%), each string step's own sigma (0.002% of the current) and the delay's sigma (8.8 to 9.0 ns). Over 1000 draws of all three per corner and reference offset, the sweep prints the share of dies that trim within 0.75%, at the sign-off corners and at the four extremes. These figures come from the model bench of the CI run of commit 9c05c8b, and coqlo/params holds the parameters of that run, with those of the four extremes from the same bench run through crossings/coqlo_crossings.toml on the same tree outside CI.
 
-The charging current's sigma at the trimmed code is 0.56% with the core extracted (model bench, 30 seeds, tt, same run), and the MOS corner moves the frequency by 0.27% at most at one R and C (osc bench at codes 0 and 63 at the four extremes, core extracted, tree of commit 9c05c8b outside CI). Over 1.62 to 1.98 V the trimmed frequency moves by at most 0.06% at tt, 0.19% at ff and 0.20% at ss (drift bench, supply_span_pct).
+The charging current's sigma at the trimmed code is 0.56% with the core extracted (model bench, 30 seeds, tt, same run), and going from ss to ff devices at one R and C moves the frequency by 0.27% or less at the codes where it was measured (osc bench at codes 0 and 63 at the four extremes of ss and ff devices against R and C, core extracted, tree of commit 9c05c8b outside CI; code 0 with high R and C was not measured). Over 1.62 to 1.98 V the trimmed frequency moves by at most 0.06% at tt, 0.19% at ff and 0.20% at ss (drift bench, supply_span_pct).
 
 The reference pins are quiet since the comparator takes INN through its own filter (1 MOhm of poly and 3.6 pF of MIM): VREF06 moves by 0.21 to 0.36 mV peak to peak at each discharge from the bench's 25 kOhm source, against 54.9 mV before (design review, finding P6). The filter's resistor adds kT/C at the comparator's input, which took the jitter estimate from 146.4 to 148.6 ppm (CI run of 794d324) to 151.9 to 156.5 ppm.
 
@@ -110,10 +110,10 @@ The flow needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Yosys, O
 | `signoff sim sim/coqlo_sim.toml pins --corner tt` | prints the capacitance that each reference pin loads its source with, at 10 kHz and, for VREF06, at 1 MHz (benches/pins.sp) |
 | `make mc SEEDS=30` | runs fixed-seed mismatch on the comparator and the current generator, and prints the spread and sigma of each figure, such as the comparator's offset (offset_mv) and the charging current (i_ua) |
 | `make layout pex` | draws the core with one Magic script per drawn block in layout/ into build/layout, runs DRC (Magic and the kit's KLayout deck), netgen LVS and extraction with each drawn leaf's own row, then reruns the dac, drift and trim benches on the extracted core |
-| `make crossings` | runs the osc, startup, dac, loop, comp and igen benches at the crossings of the specification's ranges, and the osc and trim benches at the four extremes of MOS against R and C (crossings/coqlo_crossings.toml), outside CI; doc/crossings.md keeps the results |
+| `make crossings` | runs the osc, startup, dac, loop, comp and igen benches at the crossings of the specification's ranges, and the osc and trim benches at the four extremes of ss and ff devices against R and C (crossings/coqlo_crossings.toml), outside CI; doc/crossings.md keeps the results |
 | `python -m coqlo.model sweep --codes 0:63 --temp -40:105` | prints the model's frequency per code at each corner, the drift at the trimmed code over temperature and supply, and the trim yield over 1000 mismatch draws, from the parameters in coqlo/params |
 | `make model-params MODEL_RUN=build/signoff/coqlo` | copies the parameters that the model bench of a sign-off run wrote into coqlo/params (MODEL_CORNERS names the corners) |
-| `make model-extremes` | runs the model bench at the four extremes of MOS against R and C, outside CI, and copies their parameters into coqlo/params |
+| `make model-extremes` | runs the model bench at the four extremes of ss and ff devices against R and C, outside CI, and copies their parameters into coqlo/params |
 | `make logic-bench` | runs the trim logic's self-checking testbench around the model's period table and its reset test in Icarus, and prints failures and x_outputs |
 | `make flow` | takes the trim logic through the stock OpenROAD flow on sky130hd at 16 MHz into build/flow and prints violations and the worst setup and hold slack at the slow and fast corners with a 5% derate |
 | `python3 doc/plot_figures.py --run NAME` | redraws the datasheet's plots from a sign-off run folder and the model's parameters (needs matplotlib) |

@@ -34,9 +34,9 @@ These runs are from the tree of commit a632768 (loop, igen and comp, which the s
 
 Every block works at every crossing, and every row that these benches print is met there except main_typical, which the specification holds at tt only. No runt appeared (the shortest half period is 3.89 us). The first period is now 18.8 to 22.2 us, about 3 us longer than before the mirror and the OTA's loop capacitor grew, and within the 25 us limit.
 
-## Trim at the extremes of MOS against passives
+## Trim at the extremes of ss and ff devices against R and C
 
-The last four crossings are the frequency's own extremes at the trim's temperature and supply. There the trim bench runs the logic's search in d_cosim against the whole macro, with the reference at -2.5% and +2.5%, and reads the frequency at the held code (the trim bench through crossings/coqlo_crossings.toml, core extracted, tree of commit 9c05c8b, 2026-12-25, with the comparator's input filter).
+The last four crossings are the extremes of ss and ff devices against R and C at the trim's temperature and supply. There the trim bench runs the logic's search in d_cosim against the whole macro, with the reference at -2.5% and +2.5%, and reads the frequency at the held code (the trim bench through crossings/coqlo_crossings.toml, core extracted, tree of commit 9c05c8b, 2026-12-25, with the comparator's input filter).
 
 | Extreme | Reference | Held code | Frequency | Error | Codes spare |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ The last four crossings are the frequency's own extremes at the trim's temperatu
 | ff_low_27 | -2.5% | 2 | 100.37 kHz | +0.37% | 2 at the bottom |
 | ff_low_27 | +2.5% | 3 | 100.39 kHz | +0.39% | 3 at the bottom |
 
-Every extreme trims within 0.75% and keeps at least one code at the end of the range that it approaches. On the tree of commit 794d324, before the input filter, the same trims held the same codes within 0.35%, and on that of 852722b within 0.34%. The same trims with the string's earlier 0.88% step (tree of commit a632768) held codes 60 and 61 at the top and 2 and 3 at the bottom, so the smaller step took about half a code from each end. Before the string's segments were widened, ss devices with low R and C held codes 0 and 1, and ff devices with high R and C held codes 62 and 63, because the kit moves the poly resistor's width with the MOS corner (see the design review). The MOS corner now moves the frequency by 0.27% at most at one R and C: -0.13% at code 63 with high R and C, and -0.27% and -0.12% at codes 0 and 63 with low R and C (osc bench on the extracted core, tree of commit 9c05c8b with the comparator's input filter; code 0 with high R and C gives no third rising edge in the osc window). It was 0.29% on the tree of commit 794d324 and 0.24% on that of cdf92d1.
+Every extreme trims within 0.75% and keeps at least one code at the end of the range that it approaches. On the tree of commit 794d324, before the input filter, the same trims held the same codes within 0.35%, and on that of 852722b within 0.34%. The same trims with the string's earlier 0.88% step (tree of commit a632768) held codes 60 and 61 at the top and 2 and 3 at the bottom, so the smaller step took about half a code from each end. Before the string's segments were widened, ss devices with low R and C held codes 0 and 1, and ff devices with high R and C held codes 62 and 63, because the kit moves the poly resistor's width with the MOS corner (see the design review). At one R and C, going from ss to ff devices now moves the frequency by -0.13% at code 63 with high R and C, and by -0.27% and -0.12% at codes 0 and 63 with low R and C (osc bench on the extracted core, tree of commit 9c05c8b with the comparator's input filter). Code 0 with high R and C was not measured, because the osc window held no third rising edge there. At the measured codes the largest shift was 0.29% on the tree of commit 794d324 and 0.24% on that of cdf92d1. The skewed corners move the frequency further. With sf devices and high R and C the trim reaches code 63, and with fs devices and low R and C code 0, with no code to spare at that end.
 
 ## The case that failed before the shaper change
 

@@ -23,7 +23,7 @@ The IP is two blocks placed side by side: the analog macro coqlo_osc and the tri
 | CLK_OUT | output | 100 kHz, 50% duty, rail to rail |
 | CLK_TRIM | input | 16 MHz during trim, stopped otherwise |
 | RST_N | input | asynchronous reset of the trim logic, active low |
-| START | input | a rising edge starts a search |
+| START | input | a rising edge starts a search, and so does a START that is still high when RST_N is released |
 | OVR, OVR_CODE[5:0] | input | forces OVR_CODE onto the string while OVR is high |
 | CODE[5:0] | output | the code in use |
 | DONE | output | high when a search has ended, until the next START or reset |
@@ -56,7 +56,7 @@ The macro is trimmed once at 27 C and 1.8 V, on the reference it will run from.
 5. Read CODE[5:0] once DONE is high and store it (fuses or non-volatile memory of the chip).
 6. Stop CLK_TRIM. On every later power-up, drive the stored code onto OVR_CODE and hold OVR high. OVR takes effect at once and needs no clock.
 
-A new START restarts the search at any time. RST_N low returns the logic to code 32 with DONE low.
+A new START restarts the search at any time. RST_N low returns the logic to code 32 with DONE low. A START still high at the release of RST_N starts a new search.
 
 ## Code range and frequency per code
 
@@ -74,7 +74,7 @@ The frequency for every code at each corner is printed by `python -m coqlo.model
 
 ### Production spread
 
-At one R and C, the MOS corner moves the frequency by 0.27% at most (osc bench at codes 0 and 63, core extracted, tree of commit 9c05c8b), so the ends of the trim range are set by the kit's R and C corners and the reference. At the four extremes of MOS against R and C at 27 C and 1.8 V (ss and ff devices, each with high and with low R and C) the trim bench holds codes 1 to 62 with the reference at either sign, each within 0.39% and with at least one code to spare at the end it approaches (doc/crossings.md, trim bench on the extracted core, tree of commit 9c05c8b, outside CI).
+At one R and C, going from ss to ff devices moves the frequency by -0.13% at code 63 with high R and C, and by -0.27% and -0.12% at codes 0 and 63 with low R and C (osc bench, core extracted, tree of commit 9c05c8b). Code 0 with high R and C was not measured, because the osc window held no third rising edge there. At the four extremes of ss and ff devices against R and C at 27 C and 1.8 V (each with high and with low R and C) the trim bench holds codes 1 to 62 with the reference at either sign, each within 0.39% and with at least one code to spare at the end it approaches (doc/crossings.md, trim bench on the extracted core, tree of commit 9c05c8b, outside CI). The skewed corners move the frequency further. With sf devices and high R and C the trim reaches code 63, and with fs devices and low R and C code 0, with no code to spare at that end.
 
 ![Frequency against code](codes.png)
 
@@ -119,7 +119,7 @@ Local mismatch moves a die's frequency before trim. The model bench measures it 
 | ff_high_27 | 0.53% | 0.002% | 8.8 ns | 100% | 100% | 0.48% |
 | ff_low_27 | 0.55% | 0.002% | 9.0 ns | 100% | 100% | 0.51% |
 
-The last four rows are the extremes of MOS against R and C at 27 C and 1.8 V, where the yield is printed and not bound.
+The last four rows are the extremes of ss and ff devices against R and C at 27 C and 1.8 V, where the yield is printed and not bound.
 
 Model, parameters from the model bench of the CI run of 9c05c8b (sign-off corners) and from the same bench at the extremes on the same tree outside CI (`signoff sim crossings/coqlo_crossings.toml model`). The ss and ff corners share their devices and their R and C with ss_high_27 and ff_low_27, and the model bench runs its own temperatures and supplies, so those pairs agree. The model's trimmed frequency agrees with a whole-core run at the same code within 0.015% (model_agreement, limit 1%), and with osc-bench runs at points where no term was fitted within 0.031% (model_unfitted, limit 0.3%).
 

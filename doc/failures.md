@@ -203,7 +203,7 @@ Fix: the ramp block runs at codes 2, 32 and 61, and the offset carries a term in
 
 ## Trim runs that ran out of time
 
-Seen: eight trim runs at the extremes of MOS against R and C, started while three model benches ran beside them, all ended by signoff's 30-minute limit before DONE.
+Seen: eight trim runs at the extremes of ss and ff devices against R and C, started while three model benches ran beside them, all ended by signoff's 30-minute limit before DONE.
 
 Cause: the trim deck on the redrawn core takes 28 to 32 minutes even with eight runs alone on eight cores, so any other load pushes it past 30.
 
