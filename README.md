@@ -94,7 +94,7 @@ The charging current's sigma at the trimmed code is 0.56% with the core extracte
 
 The reference pins are quiet since the comparator takes INN through its own filter (1 MOhm of poly and 3.6 pF of MIM): VREF06 moves by 0.21 to 0.36 mV peak to peak at each discharge from the bench's 25 kOhm source, against 54.9 mV before (design review, finding P6). The filter's resistor adds kT/C at the comparator's input, which took the jitter estimate from 146.4 to 148.6 ppm (CI run of 794d324) to 151.9 to 156.5 ppm.
 
-The whole run took 37 minutes 8 seconds on 8 cores and 267 CPU-minutes (user and system time of `.ci/run` and everything it started, from /usr/bin/time), against the aim of 30 minutes and 200 CPU-minutes, which two earlier runs of nearly the same work met (20 minutes 50 seconds and 146 CPU-minutes for commit 37a67c3). A later run of the same circuits and decks, commit c53c19c, took 30 minutes 24 seconds and 216 CPU-minutes. signoff/pending (ci-budget) gives the runs and what is known of the spread.
+The whole run took 37 minutes 8 seconds on 8 cores and 267 CPU-minutes (user and system time of `.ci/run` and everything it started, from /usr/bin/time), against the aim of 30 minutes and 200 CPU-minutes, which two earlier runs of nearly the same work met (20 minutes 50 seconds and 146 CPU-minutes for commit 37a67c3). Later runs of the same circuits and decks took 30 minutes 24 seconds and 216 CPU-minutes (commit c53c19c), and 28 minutes 28 seconds and 202 CPU-minutes (commit cf0ac7d). signoff/pending (ci-budget) gives the runs and what is known of the spread.
 
 signoff/pending lists every part that is not built yet and every figure that is not met, with its reason.
 
