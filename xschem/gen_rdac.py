@@ -7,7 +7,8 @@ from pathlib import Path
 # Loop resistance at code 32 (string below the tap, two switches and Ron) at 27 C.
 # It leaves at least one code beyond the held one at either end of the range at
 # the four extremes of ss and ff devices against R and C at 27 C and 1.8 V
-# (trim bench).
+# (trim bench). With sf devices and high R and C, or fs devices and low R and C,
+# it leaves none at that end.
 R_MID = 717e3
 # One code step in current. At 0.88% one of 30 seeds gave a 0.901% step with
 # ss devices and low R and C at -40 C and 1.62 V.

@@ -2,7 +2,7 @@
 
 Coqlo is a 100 kHz relaxation-oscillator hard macro with production trim, built in SKY130 at 1.8 V. It is the sampling and wake-up timebase of a sensor chip. After one trim at 27 C it is meant to hold 100 kHz within 0.75%, and to drift no more than 2.5% from -40 to 105 C and from 1.62 to 1.98 V.
 
-A current generator charges a MIM capacitor from zero up to the 0.6 V reference. When the ramp reaches it, the comparator fires the discharge switch through a shaper, and a divide-by-two flip-flop turns the discharge pulses into a 50% clock. The charging current is set by a 6-bit unary string of res_high_po segments, and the trim logic finds the code at production test by counting a 16 MHz clock over four output periods. The segments are 2.85 um wide because the kit moves a poly resistor's width with the MOS corner's poly CD. On 0.69 um segments that moved the frequency by about 2.5% between ss and ff devices at one R and C. On 2.85 um segments the shift between ss and ff devices is a tenth of that at the codes where it was measured (Results below), and the skewed corners, sf and fs devices, now set the ends of the trim range (Trim below).
+A current generator charges a MIM capacitor from zero up to the 0.6 V reference. When the ramp reaches it, the comparator fires the discharge switch through a shaper, and a divide-by-two flip-flop turns the discharge pulses into a 50% clock. The charging current is set by a 6-bit unary string of res_high_po segments, and the trim logic finds the code at production test by counting a 16 MHz clock over four output periods. The segments are 2.85 um wide because the kit moves a poly resistor's width with the MOS corner's poly CD. On 0.69 um segments that moved the frequency by about 2.5% between ss and ff devices at one R and C. On 2.85 um segments the shift between ss and ff devices is a tenth of that at the codes where it was measured (Results below), and the skewed corners, sf and fs devices, move it further (Trim below).
 
 ```
  VREF12 --+--> bias ----> OTA (1:N weak-inversion pair) --> follower --+
